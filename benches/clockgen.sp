@@ -13,7 +13,7 @@ Rclk clk_source clk 500
 Vtest test_source 0 pwl(0 0 {start+3.75*period} 0 {start+3.75*period+2n} {vdd})
 Rtest test_source test 500
 
-Xdut vdd 0 clk test p1 p1b p1a p1ab p2 p2b p2d p2db p1s p1sb p1t p1u p1ub clockgen
+Xdut vdd 0 clk test p1 p1b p1a p1ab p2 p2b p2d p2db p1s p1sb p1t p1u p1ub p1eb clockgen
 
 * LOADS
 C1 p1 0 20f
@@ -29,9 +29,10 @@ C10 p1sb 0 30f
 C11 p1t 0 20f
 C12 p1u 0 20f
 C13 p1ub 0 20f
+C14 p1eb 0 20f
 
 .tran 5n {start+5*period}
-.save v(clk) v(test) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2d) v(p2db) v(p1s) v(p1sb) v(p1t) v(p1u) v(p1ub) i(vdd)
+.save v(clk) v(test) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2d) v(p2db) v(p1s) v(p1sb) v(p1t) v(p1u) v(p1ub) v(p1eb) i(vdd)
 
 * EDGES OF CYCLES 1 AND 2
 * falling CLK edges sit at start+(k+0.5)*period and rising ones at start+k*period
@@ -57,6 +58,7 @@ C13 p1ub 0 20f
 .meas tran on_p1ab when v(p1ab)='0.9*vdd' fall=1 td='start+2.75*period'
 .meas tran on_p1u when v(p1u)='0.1*vdd' rise=1 td='start+2.75*period'
 .meas tran on_p1ub when v(p1ub)='0.9*vdd' fall=1 td='start+2.75*period'
+.meas tran on_p1eb when v(p1eb)='0.9*vdd' fall=1 td='start+2.75*period'
 
 * POWER
 .meas tran supply_avg avg i(vdd) from='start+period' to='start+3*period'
@@ -70,7 +72,7 @@ C13 p1ub 0 20f
 .meas tran p1a_lead_ns param='1e9*min(lead_a, lead_b)'
 .meas tran p2d_lag_ns param='1e9*min(lag_a, lag_b)'
 .meas tran fall_gap param='min(on_p2, on_p2b) - max(max(off_p1, off_p1s), max(off_p1b, off_p1sb))'
-.meas tran rise_gap param='min(min(on_p1a, on_p1ab), min(on_p1u, on_p1ub)) - max(off_p2d, off_p2db)'
+.meas tran rise_gap param='min(min(min(on_p1a, on_p1ab), min(on_p1u, on_p1ub)), on_p1eb) - max(off_p2d, off_p2db)'
 .meas tran nonoverlap_ns param='1e9*min(fall_gap, rise_gap)'
 .meas tran power_uw param='-1e6*vdd*supply_avg'
 .meas tran p1s_when_test_v param='p1s_test_max'

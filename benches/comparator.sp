@@ -28,18 +28,38 @@ Vinn inn_source 0 pwl(0 {vcm-0.5m}
 + {start+2*period+1u} {vcm-5u} {start+2*period+1.01u} {vcm+50m}
 + {start+3*period+1u} {vcm+50m} {start+3*period+1.01u} {vcm-50m}
 + {start+4*period+1u} {vcm-50m} {start+4*period+1.01u} {vcm+5u})
-Rinp inp_source inp 100k
-Rinn inn_source inn 100k
-* floating summer node
-XCinp inp 0 cap_cmim w=14u l=14u
-XCinn inn 0 cap_cmim w=14u l=14u
+Rinp inp_source inp_switch 10k
+Rinn inn_source inn_switch 10k
+
+* SUMMER OUTPUT
+* Each input floats on the summer's 100 fF load and about 15 fF of branch and wiring once a switch,
+* standing in for the summer's input branches, opens 3 ns before CK rises
+Vsw sw_source 0 pulse({vdd} 0 {start-3n} 1n 1n {period/2+10n} {period})
+Rsw sw_source sw 500
+XMswp inp sw inp_switch 0 sg13_lv_nmos w=1u l=0.13u
+XMswn inn sw inn_switch 0 sg13_lv_nmos w=1u l=0.13u
+XCinp inp 0 cap_cmim w=8.1u l=8.1u
+XCinn inn 0 cap_cmim w=8.1u l=8.1u
+Cwinp inp 0 15f
+Cwinn inn 0 15f
 
 Xdut vdd 0 inp inn ck cap d db comparator
 
 * LOADS
-* BIT pin and four DAC gates on D, four DAC gates on DB
-Cd d 0 90f
-Cdb db 0 40f
+* D drives the BIT driver's first inverter and two DAC gating devices, DB the other two, as in the top
+XMbitp bitb d vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMbitn bitb d 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XMghb ghb d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMghd ghd d 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XMgkb gkb db vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMgkd gkd db 0 0 sg13_lv_nmos w=0.3u l=0.13u
+Rghb ghb vdd 1meg
+Rghd ghd 0 1meg
+Rgkb gkb vdd 1meg
+Rgkd gkd 0 1meg
+Rbitb bitb 0 1g
+Cd d 0 10f
+Cdb db 0 10f
 
 * gear damps the growing latch mode once the step has grown, which leaves a 10 uV
 * decision stuck at the metastable point, so this deck integrates with trap

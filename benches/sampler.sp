@@ -13,6 +13,10 @@ VREFP refp_src 0 {vrefp}
 RREFP refp_src refp 1k
 VREFN refn_src 0 {vrefn}
 RREFN refn_src refn 1k
+* VCM as the reference divider gives it, 375 kOhm from its midpoint
+RVCMP refp vcm 750k
+RVCMN vcm refn 750k
+Cwvcm vcm 0 3f
 VCMI cmi_src 0 {vcmi}
 RCMI cmi_src cmi 1k
 
@@ -31,7 +35,7 @@ VP1A p1a_src 0 pulse(0 {vdd} 20n 2n 2n {width-8n} {period})
 RP1A p1a_src p1a 500
 
 * SAMPLER AND CS1
-XDUT vdd 0 in bottom ck ckb sampler
+XDUT vdd 0 in bottom ck ckb vcm sampler
 XCS top bottom cap_cmim w=25.8u l=25.8u
 XMTOP top p1a cmi 0 sg13_lv_nmos w=0.5u l=0.13u
 XMDACP refp vdd bottom vdd sg13_lv_pmos w=2u l=0.13u
@@ -40,14 +44,18 @@ Cw1 top 0 2f
 Cw2 bottom 0 2f
 
 * HELD SAMPLES
-* The read times fall 20 ns before CK rises, so linearize lands on every held value after four warm-up cycles
+* Each held value is read 60 ns after CK falls, where P2D starts integrator 1's charge transfer,
+* after four warm-up cycles. Read later, hot leakage of the open switch adds a droop that the
+* integrator never sees, because the DAC drives the bottom plate from P2D on.
 .control
-save v(top) v(bottom)
-tran 3.90625u 1015.625u 19.53125u 20n
-linearize v(top) v(bottom)
-let held = v(bottom) - v(top)
+save v(top) v(bottom) v(vdd) v(in) v(ck) v(ckb) v(vcm) v(xdut.boost) v(xdut.top) v(xdut.bottom) v(xdut.cascode)
+tran 3.90625u 1013.70075u 17.607u 20n
 set wr_singlescale
 set wr_vecnames
+* Node voltages for the device stress, before linearize thins them out
+wrdata sampler_nodes.txt v(vdd) v(in) v(bottom) v(ck) v(ckb) v(vcm) v(xdut.boost) v(xdut.top) v(xdut.bottom) v(xdut.cascode)
+linearize v(top) v(bottom)
+let held = v(bottom) - v(top)
 wrdata sampler_held.txt held
 .endc
 

@@ -1,4 +1,4 @@
-.subckt clockgen VDD VSS CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB
+.subckt clockgen VDD VSS CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB
 
 * CLOCK INPUT
 XMCKN CKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -14,19 +14,20 @@ XMAA START1 P2DL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMAB START1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMAC STACK1 P2DL VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMAD START1 CKB STACK1 VDD sg13_lv_pmos w=1.2u l=0.13u
-XMABN START1B START1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMABP START1B START1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMAAN P1A START1B VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ 20 fF phase line
-XMAAP P1A START1B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+* P1EB, the complement of P1A one gate early, also opens the summer's PMOS switches
+XMABN P1EB START1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMABP P1EB START1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMAAN P1A P1EB VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ 20 fF phase line
+XMAAP P1A P1EB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMACN P1AB P1A VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ comparator clock, 60 fF
 XMACP P1AB P1A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
 * SUMMER INPUT PHASE
-* Taken from START1B, one gate ahead of P1AB, so the summer input opens before the comparator fires
+* Taken from P1EB, one gate ahead of P1AB, so the summer input opens before the comparator fires
 XMUA P1U TEST VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMUB P1U START1B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMUB P1U P1EB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMUC STACKU TEST VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XMUD P1U START1B STACKU VDD sg13_lv_pmos w=2.4u l=0.13u
+XMUD P1U P1EB STACKU VDD sg13_lv_pmos w=2.4u l=0.13u
 XMUBN P1UB P1U VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMUBP P1UB P1U VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
@@ -87,7 +88,6 @@ CwCKB CKB VSS 3f
 CwP2DL P2DL VSS 2f
 CwSTACK1 STACK1 VSS 3f
 CwSTART1 START1 VSS 3f
-CwSTART1B START1B VSS 3f
 CwSTACKU STACKU VSS 3f
 CwDELAY1 DELAY1 VSS 3f
 CwSTACKS STACKS VSS 3f

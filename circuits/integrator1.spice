@@ -1,4 +1,4 @@
-.subckt integrator1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN
+.subckt integrator1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN
 
 * SAMPLING CAPACITOR CS1
 * 4 units of 0.25 pF a side, the same units as Ci1 so that a1 = 1/3 is a ratio of counts
@@ -42,8 +42,11 @@ XCIN11 SN X1N cap_cmim w=12.86u l=12.86u
 * 2.28 fF against 3 pF gives g = 7.6e-4. Each side samples the opposite x2 output, so the charge subtracts g x2
 XCGP TP GP cap_cmim w=1.18u l=1.18u
 XCGN TN GN cap_cmim w=1.18u l=1.18u
+* Transmission gates, because x2 reaches 0.75 V
 XMGP GP P1 X2N VSS sg13_lv_nmos w=0.3u l=0.13u
+XMGPP GP P1B X2N VDD sg13_lv_pmos w=0.3u l=0.13u
 XMGN GN P1 X2P VSS sg13_lv_nmos w=0.3u l=0.13u
+XMGNP GN P1B X2P VDD sg13_lv_pmos w=0.3u l=0.13u
 XMGS GP P2 GN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * TOP-PLATE SWITCHES
@@ -102,4 +105,6 @@ CwVREFP VREFP VSS 20f
 CwVREFN VREFN VSS 20f
 CwGHX GHX VSS 2f
 CwGKX GKX VSS 2f
+CwGP GP VSS 1f
+CwGN GN VSS 1f
 .ends integrator1

@@ -1,20 +1,20 @@
 .subckt kumsid VDD VSS INP INN VREFP VREFN IBIAS CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIT
 
 * CLOCKS
-XCLK VDD VSS CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB clockgen
+XCLK VDD VSS CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen
 
 * SAMPLERS
-XSP VDD VSS INP BP P1S P1SB sampler
-XSN VDD VSS INN BN P1S P1SB sampler
+XSP VDD VSS INP BP P1S P1SB VCM sampler
+XSN VDD VSS INN BN P1S P1SB VCM sampler
 
 * LOOP FILTER
-XI1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
+XI1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
 XI2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 VCMI VOCM VBP VBN VCP VCN integrator2
 XTRIM VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TP TN P1 P2 VCMI VOCM VCM trim_dac
 XBIAS VDD VSS IBIAS VBP VBN VCP VCN bias
 
 * QUANTISER
-XSUM VDD VSS INP INN X1P X1N X2P X2N CP CN P1A P1U P1UB P2 VCM summer
+XSUM VDD VSS INP INN X1P X1N X2P X2N CP CN P1A P1EB P1U P1UB P2 VCM summer
 XCMP VDD VSS CP CN P1AB P2 D DB comparator
 
 * BIT DRIVER
@@ -32,4 +32,17 @@ CwCP CP VSS 3f
 CwCN CN VSS 3f
 CwD D VSS 5f
 CwDB DB VSS 5f
+* Phase lines run from the clock generator across the macro, about 100 um of Metal2 each
+CwP1 P1 VSS 10f
+CwP1B P1B VSS 10f
+CwP1A P1A VSS 10f
+CwP1AB P1AB VSS 10f
+CwP1EB P1EB VSS 10f
+CwP2 P2 VSS 10f
+CwP2D P2D VSS 10f
+CwP1S P1S VSS 10f
+CwP1SB P1SB VSS 10f
+CwP1T P1T VSS 10f
+CwP1U P1U VSS 10f
+CwP1UB P1UB VSS 10f
 .ends kumsid

@@ -24,8 +24,9 @@ XM8 OUTN VCP srcn VDD sg13_lv_pmos w=6u l=2u $ 0.6 uA at 0.2 uA per square
 XM9 OUTP VCP srcp VDD sg13_lv_pmos w=6u l=2u
 
 * PMOS SOURCES UNDER COMMON-MODE CONTROL
-XM10 srcn cmfbgate VDD VDD sg13_lv_pmos w=4.8u l=4u $ 0.6 uA
-XM11 srcp cmfbgate VDD VDD sg13_lv_pmos w=4.8u l=4u
+* 77 um2 each, four times the first cut, so their flicker noise falls below the input pair's
+XM10 srcn cmfbgate VDD VDD sg13_lv_pmos w=9.6u l=8u $ 0.6 uA
+XM11 srcp cmfbgate VDD VDD sg13_lv_pmos w=9.6u l=8u
 * The control net reaches the gates through one short poly link, so a testbench
 * can break the common-mode loop across it. It adds a pole near 200 MHz.
 XR1 cmfb cmfbgate VSS rppd w=0.5u l=2u

@@ -1,4 +1,4 @@
-.subckt summer VDD VSS UP UN X1P X1N X2P X2N OP ON P1A P1U P1UB P2 VCM
+.subckt summer VDD VSS UP UN X1P X1N X2P X2N OP ON P1A P1EB P1U P1UB P2 VCM
 
 * BRANCH CAPACITORS
 * 20 : 120 : 154 fF for the weights 1 : 6 : 7.7 of u, x1 and x2
@@ -19,12 +19,18 @@ XCLN ON VSS cap_cmim w=8.1u l=8.1u
 * The input branch is a transmission gate because u spans 0.3 to 0.9 V; P1U stays low in test mode
 XMUNP UPB P1U UP VSS sg13_lv_nmos w=0.3u l=0.13u
 XMUPP UPB P1UB UP VDD sg13_lv_pmos w=0.3u l=0.13u
+* x1 and x2 reach 0.75 V, where an NMOS alone has 171 MOhm at ss, 0 C and 1.08 V, so each
+* branch is a transmission gate. P1EB opens the PMOS one gate before P1A opens the NMOS.
 XMAP APB P1A X1P VSS sg13_lv_nmos w=1u l=0.13u
+XMAPP APB P1EB X1P VDD sg13_lv_pmos w=1u l=0.13u
 XMBP BPB P1A X2P VSS sg13_lv_nmos w=1u l=0.13u
+XMBPP BPB P1EB X2P VDD sg13_lv_pmos w=1u l=0.13u
 XMUNN UNB P1U UN VSS sg13_lv_nmos w=0.3u l=0.13u
 XMUPN UNB P1UB UN VDD sg13_lv_pmos w=0.3u l=0.13u
 XMAN ANB P1A X1N VSS sg13_lv_nmos w=1u l=0.13u
+XMANP ANB P1EB X1N VDD sg13_lv_pmos w=1u l=0.13u
 XMBN BNB P1A X2N VSS sg13_lv_nmos w=1u l=0.13u
+XMBNP BNB P1EB X2N VDD sg13_lv_pmos w=1u l=0.13u
 
 * RESET
 * Bottom plates are shorted in pairs, so only differential charge reaches the comparator

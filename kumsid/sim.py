@@ -36,24 +36,28 @@ OPTIONS = [".options method=gear reltol=1e-3 chgtol=1e-17 rshunt=1e12",
 RESTART_PHASE = 0.9
 SEGMENT = 8
 
+BARE_ERROR = re.compile(r"^\s*Error:\s*$", re.M)
+OPERATING_POINT = "no operating point"
+RETRIED = ("timestep too small", OPERATING_POINT)
+
 STOP = re.compile(r"^.*(timestep too small|simulation\(s\) aborted|incomplete or empty netlist|no simulations run).*$", re.I | re.M)
 
 
 def run(deck_text, folder, name, minutes=30, fallback=()):
     """Run one deck in batch mode; any error line or a non-zero exit raises SimulationError.
 
-    A run that stops with 'timestep too small' is run again with each .options line of `fallback` in
-    turn in place of the deck's own, and the log says so."""
+    A run that stops with 'timestep too small', or whose operating point fails, is run again with each
+    .options line of `fallback` in turn in place of the deck's own, and the log says so."""
     options = re.search(r"(?m)^\.options .*$", deck_text)
     for attempt, line in enumerate([None, *fallback]):
         text = deck_text if line is None else deck_text.replace(options.group(0), line)
         try:
             return _run_once(text, folder, f"{name}_again{attempt}" if attempt else name, minutes)
         except SimulationError as error:
-            if attempt == len(fallback) or not options or "timestep too small" not in str(error).lower():
+            if attempt == len(fallback) or not options or not any(cause in str(error).lower() for cause in RETRIED):
                 raise
             # The message must not repeat ngspice's words, which signoff reads as a failed run.
-            print(f"{name}: the transient stopped at a clock edge, so it runs again with '{fallback[attempt]}'",
+            print(f"{name}: the run stopped, so it runs again with '{fallback[attempt]}'",
                   file=sys.stderr)
 
 
@@ -140,7 +144,11 @@ def _run_once(deck_text, folder, name, minutes, stops=False):
     stopped = stops and STOP.search(text)
     found = ERROR.search(STOP.sub("", text) if stopped else text)
     if (done.returncode != 0 and not stopped) or found:
-        line = found.group(0).strip() if found else f"exit code {done.returncode}"
+        # A bare "Error:" line is all that ngspice prints when the operating point fails
+        if BARE_ERROR.search(text):
+            line = OPERATING_POINT
+        else:
+            line = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({line}); see {log}")
     return text
 

@@ -108,3 +108,34 @@ def test_run_does_not_retry_other_errors(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "_run_once", fake)
     with pytest.raises(sim.SimulationError, match="no such vector"):
         sim.run("* t\n.options x\n.end\n", tmp_path, "reading", fallback=(".options a",))
+
+
+def test_run_retries_a_failed_operating_point(tmp_path, monkeypatch):
+    calls = []
+
+    class Done:
+        stderr = ""
+
+        def __init__(self, returncode, stdout):
+            self.returncode, self.stdout = returncode, stdout
+
+    def fake(command, cwd, capture_output, text, timeout):
+        calls.append(command)
+        return Done(1, "Note: Starting dynamic gmin stepping\nError:\n") if len(calls) == 1 else Done(0, "done\n")
+
+    monkeypatch.setattr(sim.subprocess, "run", fake)
+    deck = "* title\n.options method=gear reltol=1e-4\n.end\n"
+    assert "done" in sim.run(deck, tmp_path, "reading", fallback=(".options a",))
+    assert len(calls) == 2
+    assert (tmp_path / "reading_again1.sp").read_text().splitlines()[1] == ".options a"
+
+
+def test_an_error_with_words_is_not_a_failed_operating_point(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "Error: no such vector v(x)\n"
+        stderr = ""
+
+    monkeypatch.setattr(sim.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(sim.SimulationError, match="ngspice failed \\(Error\\)"):
+        sim.run("* t\n.options x\n.end\n", tmp_path, "reading", fallback=(".options a",))
