@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim
+.PHONY: setup pytest signoff test density sim layout crossings noise
 
 setup: build/.setup
 
@@ -14,7 +14,7 @@ build/.setup: requirements.txt
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
@@ -26,3 +26,32 @@ density: setup
 # Any bench while designing, as in: make sim BENCH=ota1 CORNER=ss_cold
 sim: setup
 	signoff sim signoff/kumsid.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# LAYOUT
+# Each drawn block is a Magic script run in build/layout; rppd needs its EXTBlock layer added to the GDS.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 </dev/null
+	test -s $@
+
+# SWEEPS OUTSIDE CI
+# Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
+crossings: setup layout
+	signoff run signoff/crossings/kumsid_crossings.toml --out build/crossings
+
+# OTA 1 noise by device, from .noise (an estimate for a clocked circuit)
+noise: setup
+	$(PYTHON) tools/ota1_noise.py --corner tt --corner ff_hot > build/ota1_noise.rst
+	cat build/ota1_noise.rst
+
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: build/layout/integrator1.mag layout/extblock.py
+	cd build/layout && echo "gds write integrator1_magic.gds; quit -noprompt" | $(MAGIC) integrator1.mag > integrator1_gds.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/integrator1_magic.gds $@

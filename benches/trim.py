@@ -4,8 +4,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kumsid import offset, sim  # noqa: E402
 
-# Trim is set at 27 C and 1.2 V, then held at the ends of the supply and temperature ranges.
-CONDITIONS = [(27, 1.2), (27, 1.08), (27, 1.32), (0, 1.2), (85, 1.2)]
+# Trim is set at 27 C and 1.2 V, then held at the ends of the supply and temperature ranges and at
+# their four combinations.
+CONDITIONS = [(27, 1.2), (27, 1.08), (27, 1.32), (0, 1.2), (85, 1.2),
+              (0, 1.08), (0, 1.32), (85, 1.08), (85, 1.32)]
 
 
 def main():

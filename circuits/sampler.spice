@@ -24,9 +24,4 @@ XMT BOOST CKB TOP TOP sg13_lv_pmos w=1u l=0.13u $ lifts BOOST in about 1 ns
 * The cascode keeps the pull-down's drain under VDD, which also keeps its hot leakage off BOOST
 XMGC BOOST VDD CASCODE VSS sg13_lv_nmos w=1u l=0.13u
 XMG CASCODE CKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off within 2 ns
-
-* WIRE LOADS
-Cw1 BOOST VSS 2f
-Cw2 TOP VSS 2f
-Cw3 BOTTOM VSS 2f
 .ends sampler

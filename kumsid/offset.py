@@ -7,9 +7,13 @@ from . import estimators, sim
 
 A1 = 1 / 3
 PATTERN = 4
-SETTLE = 4
+SETTLE = 6
 GROUPS = 3
-START = 0.5e-6
+
+# Supply, references, input and bias ramp from zero, then the clock starts. A DC operating point of
+# this deck failed for a third of the mismatch seeds (rppd voltages beyond their range during Newton).
+RAMP = 2e-6
+START = 2.5e-6
 BIAS = "VBP VBN VCP VCN"
 
 
@@ -60,7 +64,7 @@ def preamble(header, netlist, title, vin_fs=0.0, test=0, trim_sources=True, patt
         f'.include "{header}"',
         f'.include "{netlist}"',
         ".options method=gear reltol=1e-4 rshunt=1e12",
-        sim.sources(vin_fs, 16, test=test, clock_delay=START, trim_sources=trim_sources),
+        sim.sources(vin_fs, 16, test=test, clock_delay=START, trim_sources=trim_sources, ramp=RAMP),
         *dac_pattern(pattern),
         *circuit(),
     ]
