@@ -40,6 +40,12 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 </dev/null
 	test -s $@
 
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: build/layout/integrator1.mag layout/extblock.py
+	cd build/layout && echo "gds write integrator1_magic.gds; quit -noprompt" | $(MAGIC) integrator1.mag > integrator1_gds.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/integrator1_magic.gds $@
+
 # SWEEPS OUTSIDE CI
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout
@@ -49,9 +55,3 @@ crossings: setup layout
 noise: setup
 	$(PYTHON) tools/ota1_noise.py --corner tt --corner ff_hot > build/ota1_noise.rst
 	cat build/ota1_noise.rst
-
-layout: build/layout/integrator1.gds
-
-build/layout/integrator1.gds: build/layout/integrator1.mag layout/extblock.py
-	cd build/layout && echo "gds write integrator1_magic.gds; quit -noprompt" | $(MAGIC) integrator1.mag > integrator1_gds.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py build/layout/integrator1_magic.gds $@

@@ -29,6 +29,16 @@ Rph2 ph2_source ph2 500
 Xbias vdd 0 ibias vbp vbn vcp vcn bias
 Xota vdd_ota 0 inp inn outp outn vocm ph1 ph2 vbp vbn vcp vcn ota1
 
+* WIRE ESTIMATES
+* On OTA 1's inner nodes: the subcircuit is drawn, and its extraction carries the wiring
+Cwtail xota.tail 0 2f
+Cwfoldn xota.foldn 0 2f
+Cwfoldp xota.foldp 0 2f
+Cwsrcn xota.srcn 0 1f
+Cwsrcp xota.srcp 0 1f
+Cwcmfb xota.cmfb 0 3f
+Cwcmfbgate xota.cmfbgate 0 2f
+
 * INTEGRATOR 1 NETWORK
 XCip sump outn cap_cmim w=44.7u l=44.7u $ Ci1 3 pF
 XCin sumn outp cap_cmim w=44.7u l=44.7u

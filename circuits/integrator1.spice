@@ -86,25 +86,4 @@ XMGLB LPN HNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * OTA
 XOTA VDD VSS SP SN X1N X1P VOCM P1 P2 VBP VBN VCP VCN ota1
-
-* WIRE ESTIMATES
-CwSP SP VSS 2f
-CwSN SN VSS 2f
-CwTP TP VSS 2f
-CwTN TN VSS 2f
-CwBP BP VSS 2f
-CwBN BN VSS 2f
-CwX1P X1P VSS 2f
-CwX1N X1N VSS 2f
-CwHPB HPB VSS 2f
-CwHNB HNB VSS 2f
-CwLPN LPN VSS 2f
-CwLNN LNN VSS 2f
-* The reference lines run the length of the capacitor array to both DAC sides
-CwVREFP VREFP VSS 20f
-CwVREFN VREFN VSS 20f
-CwGHX GHX VSS 2f
-CwGKX GKX VSS 2f
-CwGP GP VSS 1f
-CwGN GN VSS 1f
 .ends integrator1

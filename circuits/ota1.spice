@@ -44,13 +44,4 @@ XM14 sample_bottom PH2 cmfb VSS sg13_lv_nmos w=0.5u l=0.13u
 XM15 samplep PH1 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XM16 samplen PH1 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XM17 sample_bottom PH1 VBP VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* WIRE LOADS
-Cw1 tail VSS 2f
-Cw2 foldn VSS 2f
-Cw3 foldp VSS 2f
-Cw4 srcn VSS 1f
-Cw5 srcp VSS 1f
-Cw6 cmfb VSS 3f
-Cwcmfbgate cmfbgate VSS 2f
 .ends
