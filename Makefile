@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures
 
 setup: build/.setup
 
@@ -55,3 +55,8 @@ crossings: setup layout
 noise: setup
 	$(PYTHON) tools/ota1_noise.py --corner tt --corner ff_hot > build/ota1_noise.rst
 	cat build/ota1_noise.rst
+
+# Layout pictures for the documents (doc/layout_*.png are made here)
+pictures: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/sampler.gds sampler doc/layout_sampler.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/integrator1.gds integrator1 doc/layout_integrator1.png
