@@ -20,11 +20,11 @@ signoff: setup layout
 test: pytest signoff
 
 # One DC input of the whole modulator on transistors, at one corner
-density: setup
+density: setup layout
 	signoff sim signoff/kumsid.toml density --corner $(CORNER) --at vin_fs=$(VIN)
 
 # Any bench while designing, as in: make sim BENCH=ota1 CORNER=ss_cold
-sim: setup
+sim: setup layout
 	signoff sim signoff/kumsid.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # LAYOUT

@@ -1,29 +1,63 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kumsid import offset, sim  # noqa: E402
 
-# Trim is set at 27 C and 1.2 V, then held at the ends of the supply and temperature ranges and at
-# their four combinations.
-CONDITIONS = [(27, 1.2), (27, 1.08), (27, 1.32), (0, 1.2), (85, 1.2),
-              (0, 1.08), (0, 1.32), (85, 1.08), (85, 1.32)]
+# Trim is set at 27 C and 1.2 V, then held at the ends of the supply and temperature ranges. One
+# cycle of every code reads the tree's output VT, and codes 0 and 31 give the span. Codes 15 and 16
+# are read twice in the order 15, 16, 16, 15, which cancels a slow drift from the difference, and
+# last, furthest from the start-up.
+SWEEP = [(27, 1.2, code, "probe") for code in offset.sweep_order()]
+MIDDLE = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
+POINTS = [*SWEEP, (27, 1.2, 0), (27, 1.2, 31), *MIDDLE,
+          (27, 1.08, 16), (27, 1.32, 16), (0, 1.2, 16), (85, 1.2, 16)]
+# reltol 1e-3 moved an untrimmed offset by under 10 uV against 1e-4 and ran 1.6 times faster
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
+CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 and not label]
 
 
 def main():
-    found = offset.readings([(27, 1.2, 15)] + [(temp, vdd, 16) for temp, vdd in CONDITIONS], name="offset_conditions")
+    # The clock generator is replaced by bench phases here, which runs three times faster; its own
+    # timing moves an offset by about 0.1 mV, which the density bench's readings keep.
+    found = offset.readings(POINTS, name="trim", probes=["v(xtrim.vt)"], clocks=False, pattern=2, options=OPTIONS)
 
+    # UNTRIMMED OFFSET
     # Codes 15 and 16 trim by equal and opposite half steps. The step is a ratio of capacitors and of
     # divider resistors, so the half step found at 27 C and 1.2 V is taken at the other conditions too.
-    half_step = (found[(27, 1.2, 16)] - found[(27, 1.2, 15)]) / 2
+    high = (found[(27, 1.2, 16)] + found[(27, 1.2, 16, "again")]) / 2
+    low = (found[(27, 1.2, 15)] + found[(27, 1.2, 15, "again")]) / 2
+    half_step = (high - low) / 2
     print(f"trim_step_mv = {2 * half_step * 1e3:.4f}")
     worst = 0.0
     for temp, vdd in CONDITIONS:
-        untrimmed = found[(temp, vdd, 16)] - half_step
+        untrimmed = (high if (temp, vdd) == (27, 1.2) else found[(temp, vdd, 16)]) - half_step
         label = f"{temp:g}c_{vdd:g}v".replace(".", "p")
         print(f"untrimmed_{label}_mv = {untrimmed * 1e3:.4f}")
         worst = max(worst, abs(untrimmed))
     print(f"untrimmed_mv = {worst * 1e3:.4f}")
+
+    # TRIM STEPS
+    # Every code's trim is the tree's output for that code against the middle, scaled by the span that
+    # the integrator reads between codes 0 and 31. The step between codes 15 and 16, where every
+    # switch of the tree changes, is the integrator's own reading.
+    levels = np.array([found[point][0] for point in sorted(SWEEP, key=lambda point: point[2])])
+    span = found[(27, 1.2, 31)] - found[(27, 1.2, 0)]
+    scale = span / (levels[31] - levels[0])
+    steps = scale * np.diff(levels)
+    steps[15] = 2 * half_step
+    middle = (levels[15] + levels[16]) / 2
+    for code in range(32):
+        print(f"trim_code{code}_mv = {scale * (levels[code] - middle) * 1e3:.4f}")
+    print(f"max_step_mv = {steps.max() * 1e3:.4f}")
+    print(f"min_step_mv = {steps.min() * 1e3:.4f}")
+
+    # SPAN
+    centre = (high + low) / 2
+    reach = min(found[(27, 1.2, 31)] - centre, centre - found[(27, 1.2, 0)])
+    print(f"span_mv = {reach * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,47 @@
 .subckt trim_dac VDD VSS VREFP VREFN T0 T1 T2 T3 T4 TP TN P1 P2 VCMI VOCM VCM
 
 * REFERENCE DIVIDER
-* Twelve equal rppd units of 125 kOhm draw 0.4 uA and put one unit (50 mV) between VTL and VTH
+* 1.5 MOhm across the references draws 0.4 uA. VCMI sits 50 mV above VREFN, VOCM 250 mV and VCM 300 mV
 XR0 VREFN VCMI VSS rppd w=0.5u l=240u
-XR1 VCMI VTL VSS rppd w=0.5u l=240u
-XR2 VTL VTH VSS rppd w=0.5u l=240u
-XR3 VTH D4 VSS rppd w=0.5u l=240u
-XR4 D4 VOCM VSS rppd w=0.5u l=240u
+
+* TRIM LADDER
+* VCMI to VOCM in 31 equal steps of 6.45 mV, taps L0 to L31, with the middle unit split to give VM.
+* A step is one resistor, so its error is that resistor's mismatch alone: 1u x 62u units hold about
+* 0.2% sigma, where binary-weighted capacitors put 31 units' mismatch on the middle step.
+XRL0 VCMI L1 VSS rppd w=1u l=61.9u
+XRL1 L1 L2 VSS rppd w=1u l=61.9u
+XRL2 L2 L3 VSS rppd w=1u l=61.9u
+XRL3 L3 L4 VSS rppd w=1u l=61.9u
+XRL4 L4 L5 VSS rppd w=1u l=61.9u
+XRL5 L5 L6 VSS rppd w=1u l=61.9u
+XRL6 L6 L7 VSS rppd w=1u l=61.9u
+XRL7 L7 L8 VSS rppd w=1u l=61.9u
+XRL8 L8 L9 VSS rppd w=1u l=61.9u
+XRL9 L9 L10 VSS rppd w=1u l=61.9u
+XRL10 L10 L11 VSS rppd w=1u l=61.9u
+XRL11 L11 L12 VSS rppd w=1u l=61.9u
+XRL12 L12 L13 VSS rppd w=1u l=61.9u
+XRL13 L13 L14 VSS rppd w=1u l=61.9u
+XRL14 L14 L15 VSS rppd w=1u l=61.9u
+XRL15A L15 VM VSS rppd w=1u l=30.82u $ half unit, less one contact head
+XRL15B VM L16 VSS rppd w=1u l=30.82u $ half unit, less one contact head
+XRL16 L16 L17 VSS rppd w=1u l=61.9u
+XRL17 L17 L18 VSS rppd w=1u l=61.9u
+XRL18 L18 L19 VSS rppd w=1u l=61.9u
+XRL19 L19 L20 VSS rppd w=1u l=61.9u
+XRL20 L20 L21 VSS rppd w=1u l=61.9u
+XRL21 L21 L22 VSS rppd w=1u l=61.9u
+XRL22 L22 L23 VSS rppd w=1u l=61.9u
+XRL23 L23 L24 VSS rppd w=1u l=61.9u
+XRL24 L24 L25 VSS rppd w=1u l=61.9u
+XRL25 L25 L26 VSS rppd w=1u l=61.9u
+XRL26 L26 L27 VSS rppd w=1u l=61.9u
+XRL27 L27 L28 VSS rppd w=1u l=61.9u
+XRL28 L28 L29 VSS rppd w=1u l=61.9u
+XRL29 L29 L30 VSS rppd w=1u l=61.9u
+XRL30 L30 VOCM VSS rppd w=1u l=61.9u
+
+* UPPER DIVIDER
 XR5 VOCM VCM VSS rppd w=0.5u l=240u
 XR6 VCM D6 VSS rppd w=0.5u l=240u
 XR7 D6 D7 VSS rppd w=0.5u l=240u
@@ -15,126 +50,108 @@ XR9 D8 D9 VSS rppd w=0.5u l=240u
 XR10 D9 D10 VSS rppd w=0.5u l=240u
 XR11 D10 VREFP VSS rppd w=0.5u l=240u
 
-* SWITCHED TRIM REFERENCES
-* S1 steps down by 50 mV from P1 to P2 and S2 steps up, so a cap on S1 adds charge like a positive input
-XMS1H S1 P1 VTH VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS1L S1 P2 VTL VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS2L S2 P1 VTL VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS2H S2 P2 VTH VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* TRIM BITS
-* A 3.97 fF unit against 1 pF with 50 mV steps on both sides is 0.39 mV at the input, so codes step by 0.79 mV
+* CODE COMPLEMENTS
 XMI0P T0B T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI0N T0B T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMP0A BP0 T0 S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP0B BP0 T0B S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN0A BN0 T0 S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN0B BN0 T0B S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP0_0 TP BP0 cap_cmim w=1.575u l=1.575u
-XCN0_0 TN BN0 cap_cmim w=1.575u l=1.575u
-
 XMI1P T1B T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI1N T1B T1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMP1A BP1 T1 S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP1B BP1 T1B S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN1A BN1 T1 S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN1B BN1 T1B S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP1_0 TP BP1 cap_cmim w=1.575u l=1.575u
-XCN1_0 TN BN1 cap_cmim w=1.575u l=1.575u
-XCP1_1 TP BP1 cap_cmim w=1.575u l=1.575u
-XCN1_1 TN BN1 cap_cmim w=1.575u l=1.575u
-
 XMI2P T2B T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI2N T2B T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMP2A BP2 T2 S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP2B BP2 T2B S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN2A BN2 T2 S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN2B BN2 T2B S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP2_0 TP BP2 cap_cmim w=1.575u l=1.575u
-XCN2_0 TN BN2 cap_cmim w=1.575u l=1.575u
-XCP2_1 TP BP2 cap_cmim w=1.575u l=1.575u
-XCN2_1 TN BN2 cap_cmim w=1.575u l=1.575u
-XCP2_2 TP BP2 cap_cmim w=1.575u l=1.575u
-XCN2_2 TN BN2 cap_cmim w=1.575u l=1.575u
-XCP2_3 TP BP2 cap_cmim w=1.575u l=1.575u
-XCN2_3 TN BN2 cap_cmim w=1.575u l=1.575u
-
 XMI3P T3B T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI3N T3B T3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMP3A BP3 T3 S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP3B BP3 T3B S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN3A BN3 T3 S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN3B BN3 T3B S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP3_0 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_0 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_1 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_1 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_2 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_2 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_3 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_3 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_4 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_4 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_5 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_5 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_6 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_6 TN BN3 cap_cmim w=1.575u l=1.575u
-XCP3_7 TP BP3 cap_cmim w=1.575u l=1.575u
-XCN3_7 TN BN3 cap_cmim w=1.575u l=1.575u
-
 XMI4P T4B T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI4N T4B T4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMP4A BP4 T4 S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP4B BP4 T4B S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN4A BN4 T4 S2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN4B BN4 T4B S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP4_0 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_0 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_1 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_1 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_2 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_2 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_3 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_3 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_4 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_4 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_5 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_5 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_6 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_6 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_7 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_7 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_8 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_8 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_9 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_9 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_10 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_10 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_11 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_11 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_12 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_12 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_13 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_13 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_14 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_14 TN BN4 cap_cmim w=1.575u l=1.575u
-XCP4_15 TP BP4 cap_cmim w=1.575u l=1.575u
-XCN4_15 TN BN4 cap_cmim w=1.575u l=1.575u
+
+* TAP SELECTION
+* A binary tree of NMOS switches takes tap L(code) to VT. The taps lie between 0.35 and 0.55 V, where an
+* NMOS keeps at least 0.5 V of gate drive at 1.08 V. The tree carries only the trim capacitors' charge.
+* bit 0
+XMS0_0 S0_0 T0B VCMI VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_1 S0_0 T0 L1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_2 S0_1 T0B L2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_3 S0_1 T0 L3 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_4 S0_2 T0B L4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_5 S0_2 T0 L5 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_6 S0_3 T0B L6 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_7 S0_3 T0 L7 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_8 S0_4 T0B L8 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_9 S0_4 T0 L9 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_10 S0_5 T0B L10 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_11 S0_5 T0 L11 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_12 S0_6 T0B L12 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_13 S0_6 T0 L13 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_14 S0_7 T0B L14 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_15 S0_7 T0 L15 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_16 S0_8 T0B L16 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_17 S0_8 T0 L17 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_18 S0_9 T0B L18 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_19 S0_9 T0 L19 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_20 S0_10 T0B L20 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_21 S0_10 T0 L21 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_22 S0_11 T0B L22 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_23 S0_11 T0 L23 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_24 S0_12 T0B L24 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_25 S0_12 T0 L25 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_26 S0_13 T0B L26 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_27 S0_13 T0 L27 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_28 S0_14 T0B L28 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_29 S0_14 T0 L29 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_30 S0_15 T0B L30 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS0_31 S0_15 T0 VOCM VSS sg13_lv_nmos w=0.3u l=0.13u
+* bit 1
+XMS1_0 S1_0 T1B S0_0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_1 S1_0 T1 S0_1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_2 S1_1 T1B S0_2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_3 S1_1 T1 S0_3 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_4 S1_2 T1B S0_4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_5 S1_2 T1 S0_5 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_6 S1_3 T1B S0_6 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_7 S1_3 T1 S0_7 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_8 S1_4 T1B S0_8 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_9 S1_4 T1 S0_9 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_10 S1_5 T1B S0_10 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_11 S1_5 T1 S0_11 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_12 S1_6 T1B S0_12 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_13 S1_6 T1 S0_13 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_14 S1_7 T1B S0_14 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1_15 S1_7 T1 S0_15 VSS sg13_lv_nmos w=0.3u l=0.13u
+* bit 2
+XMS2_0 S2_0 T2B S1_0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_1 S2_0 T2 S1_1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_2 S2_1 T2B S1_2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_3 S2_1 T2 S1_3 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_4 S2_2 T2B S1_4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_5 S2_2 T2 S1_5 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_6 S2_3 T2B S1_6 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2_7 S2_3 T2 S1_7 VSS sg13_lv_nmos w=0.3u l=0.13u
+* bit 3
+XMS3_0 S3_0 T3B S2_0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3_1 S3_0 T3 S2_1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3_2 S3_1 T3B S2_2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3_3 S3_1 T3 S2_3 VSS sg13_lv_nmos w=0.3u l=0.13u
+* bit 4
+XMS4_0 VT T4B S3_0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS4_1 VT T4 S3_1 VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* TRIM CAPACITORS
+* The P side takes VT in P1 and VM in P2, the N side the reverse, so code c adds (c - 15.5) x 6.45 mV
+* on 61 fF a side, 0.787 mV a code at the input against Cs1 = 1 pF
+XMPT BPT P1 VT VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPM BPT P2 VM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMNM BNT P1 VM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMNT BNT P2 VT VSS sg13_lv_nmos w=0.3u l=0.13u
+XCTP TP BPT cap_cmim w=6.315u l=6.315u
+XCTN TN BNT cap_cmim w=6.315u l=6.315u
 
 * WIRE ESTIMATES
-CwS1 S1 VSS 3f
-CwS2 S2 VSS 3f
+* The ladder runs about 300 um, so each tap carries a little wiring
 CwVCMI VCMI VSS 3f
 CwVOCM VOCM VSS 3f
 CwVCM VCM VSS 3f
-CwD4 D4 VSS 1f
-CwD6 D6 VSS 1f
-CwD7 D7 VSS 1f
-CwD8 D8 VSS 1f
-CwD9 D9 VSS 1f
-CwD10 D10 VSS 1f
-CwVTL VTL VSS 2f
-CwVTH VTH VSS 2f
+CwVT VT VSS 3f
+CwVM VM VSS 3f
+CwBPT BPT VSS 3f
+CwBNT BNT VSS 3f
 CwT0B T0B VSS 2f
 CwT1B T1B VSS 2f
 CwT2B T2B VSS 2f

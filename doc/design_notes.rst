@@ -40,9 +40,10 @@ Decisions lost inside long time steps
    comparator input, and x1 and x2 then swung to 0.8 V and 1.2 V differential against the 0.36 V
    and 0.38 V of the loop model. The capture flip-flop's master flipped inside a single 1.2 ns step
    at the P2 edge, and in other cycles the StrongARM swapped its outputs inside one 19 ns step.
-   The OSDI transistors give ngspice no truncation-error test, so only the wiring capacitors bound
-   the step, and ngspice's default chgtol of 1e-14 C lets a 5 fF node swing by 2 V in one accepted
-   step. With chgtol = 1e-16 C every decision of a 100-cycle run at input 0 matched the sign of
+   ngspice's OSDI interface does run the truncation-error test on every charge node of the compiled
+   transistor models, but the test's floor is chgtol, and the default of 1e-14 C lies above the gate
+   charge of a minimum sg13_lv device, so the test never limited the step and a 5 fF node could
+   swing by 2 V in one accepted step. With chgtol = 1e-16 C every decision of a 100-cycle run at input 0 matched the sign of
    the summed u + 6 x1 + 7.7 x2, and x1 and x2 stayed within 0.27 V and 0.1 V. Every whole-circuit
    deck then ran with chgtol = 1e-16 C, which cost about 1.8 times the run time; it is now
    1e-17 C (see the density error at ss_cold below).
@@ -78,16 +79,39 @@ Density error at ss_cold
    17% slower (8 cycles in 42 s against 36 s at ss_cold, 45 s against 39 s at tt, one thread). The
    density run at ss_cold and -0.6 then gave -0.60132, an error of 0.13% (`signoff sim`, schematic).
 
-Offset readings without an operating point (open)
-   The offset-reading deck starts from a DC operating point, unlike the whole-circuit benches. In
-   each CI run of 2026-12-23 it failed for 4 of 16 mismatch seeds at tt and 9 of 16 at ff_hot.
-   A retry at reltol 7e-5 before 1e-5, tried in the second of the three runs to save time, failed
-   its operating point at ff_hot where 1e-5 runs through, which cost the five ff_hot density runs
-   and the ff_hot test-mode reading, so the retry is 1e-5 alone again. An operating point that
-   ends in "timestep too small" is not retried at all, since ngspice's first error line then names
-   no stop; the retry test in tests/test_sim.py gives the message that a stop in the transient
-   gives. The readings should start from a supply ramp as the other benches do, which makes both
-   points moot.
+Offset readings without an operating point
+   The offset-reading deck started from a DC operating point, unlike the whole-circuit benches, and
+   in each CI run of release 0.1 it failed for 4 of 16 mismatch seeds at tt and 9 of 16 at ff_hot.
+   ngspice then prints a bare "Error:" line, which sim.run did not take for a failed operating
+   point, so it never retried. The readings now start from a ramp of supply, references, input and
+   bias over 2 us, with the clock 0.5 us later, and sim.run also retries a run that ends in a bare
+   "Error:" (pytest case).
+
+Start-up drift in the offset readings
+   From the ramp, the drift of x1 carried a start-up part that fell by about a quarter every two
+   cycles. At tt it still read 0.34 mV in two cycles after 16 cycles, against 0.2 mV at the end, so
+   a reading of code 16 taken right after the first settle put the step between codes 15 and 16 at
+   0.906 mV. The first reading now waits 20 cycles, and the readings of codes 15 and 16 that scale
+   the trim steps come last, read twice in the order 15, 16, 16, 15.
+
+Supply steps inside one transient
+   A first version stepped the supply between readings within one transient to save the ramp and
+   settle of each. The readings after a step were off by +0.9 mV (step to 1.32 V) and -1.0 mV (step
+   to 1.2 V from 1.32 V) against the same condition read first after a ramp (0.289 and 0.275 mV),
+   and the error had not died away after eight cycles. Each temperature and supply now has its own
+   transient from the ramp, in one ngspice run so that a mismatch sample is drawn once.
+
+Run time of the trim bench
+   Eleven separate readings of integrator 1 with the clock generator took 10.7 minutes a run at
+   ff_hot (one thread, reltol 1e-4), too long for 48 runs in CI. One 19-cycle reading ran 70 s at
+   reltol 1e-4 (16,100 time points), 46 s at 1e-3, and 21 s with bench phases in place of the clock
+   generator, whose slow internal ramps cost about 360 points a cycle. ngspice's KLU solver ran 1.6
+   times faster but ended the transient at 61 us of 75 us with no error line, and was dropped. The
+   trim bench now drives integrator 1 with bench phases that follow the clock generator's timing at
+   tt, at reltol 1e-3 (an untrimmed offset moved by under 10 uV against 1e-4), and reads with a
+   +1, -1 DAC pattern over six cycles. The bench phases move an offset by about 0.1 mV against the
+   clock generator, so the density and test-mode benches keep the clock generator. A trim run now
+   takes about 5 minutes on one thread.
 
 First trim code read before the drift settled
    In the CI run of 2026-12-23 the trim sweep at ff_hot read code 0, the first code held, as
@@ -119,6 +143,40 @@ Offset reading biased by the OTA's finite gain
    The g path also fed the ramping x2 back into x1. The offset bench now holds x2 at the output
    common mode and uses the DAC pattern +1, -1, -1, +1, which returns x1 to its start every four
    cycles and swings it symmetrically.
+
+Trim DAC
+--------
+
+Trim step over mismatch
+   The first trim DAC switched binary-weighted groups of 3.97 fF units (1.575 um square) between
+   two divider taps 50 mV apart. The trim_steps bench read the step between codes 15 and 16 as
+   0.8116 and 0.8038 mV for two of the 16 mismatch seeds at tt, against at most 0.8 mV. The
+   specification's span needs 24/31 = 0.774 mV a step, so every step must stay within 0.774 to
+   0.800 mV, a window of +-1.6% about 0.787 mV. At the 15 to 16 transition all 31 units change
+   sides. With the kit's capacitor mismatch of 1% um over the root of the area, one unit holds
+   0.64%, the difference of 16 units against 15 holds 5.6 units' worth, 3.5% of a step on one side
+   and 2.5% for the mean of both sides, so that transition misses the window at 1 sigma. Any
+   binary capacitor array has the same problem: with equal voltage steps on every bit, holding that
+   transition to 3 sigma needs units of about 55 um2, or 2.5 pF of trim capacitors a side.
+
+   The trim DAC is now a voltage DAC. The 200 mV of the divider between VCMI and VOCM is a ladder of
+   31 equal rppd units (1u x 62u) with taps L0 to L31 and a midpoint VM in its middle unit. A
+   binary tree of 62 NMOS switches takes tap L(code) to VT, and one 60 fF capacitor a side switches
+   between VT and VM, so a step is the drop across one resistor, 6.45 mV, carried by that capacitor.
+   The arithmetic for a 3 sigma part:
+
+   - a step is one unit's drop, and a 64-seed operating-point run of the ladder gave 0.23% sigma
+     for a unit (0.20% for the middle unit); the kit's rppd mismatch is 1.5% um on the sheet
+     resistance,
+   - the scale of every step is the ratio of the trim capacitor (40 um2, 0.16% sigma a side, 0.11%
+     for the mean of both sides) to Cs1 (660 um2, 0.03%),
+   - together 0.26% sigma, 0.77% at 3 sigma, against the 1.6% window.
+
+   The nominal step is 0.787 mV. The trim capacitor sets it, and contact heads add one unit's worth
+   of resistance to a split unit, so the two halves of the middle unit are 0.13 um shorter than half
+   a unit. The first cut (6.35 um capacitor, halves of exactly half a unit) gave 0.798 to 0.800 mV
+   steps and 0.8028 mV in the middle at tt. With the fix the trim_steps bench (schematic, no
+   mismatch) gave steps of 0.785 to 0.790 mV and a span of 12.19 mV at ff_hot.
 
 Clock generator and comparator
 ------------------------------
@@ -178,8 +236,69 @@ Common-mode loop break
    "device already exists". A short rppd link (0.5u/2u) now joins the CMFB capacitors to the
    gates they drive, and the OTA benches inject across it.
 
+OTA 1 flicker noise above budget
+   .noise on OTA 1 in P2 put the CMFB sources XM10 and XM11 (4.8u/4u, 19 um2) level with the input
+   pair at 1 kHz (65 nV/rtHz each, input-referred), 4.7 uV each in the 3.9 Hz to 1 kHz band. Their
+   area was quadrupled at the same W/L (9.6u/8u), which halves their share and left gain, phase
+   margin and CM margin unchanged within 0.1 (ota1 bench, all three corners). The input-referred
+   noise in band is now 8.8 uV at tt against 10.5 uV before (`make noise`, an estimate from .noise
+   with the inputs held on 1 F so that the input pair's gate-leakage noise stays out). By device at
+   tt, in band: XM2 and XM3 4.4 uV each, the folding sinks XM4 and XM5 3.6 uV each, XM10 and XM11
+   2.4 uV each, every cascode and switch under 0.1 uV.
+
 Sampler and estimators
 ----------------------
+
+2.1 V across the boot switch
+   With the boot capacitor charged to VDD, BOOST reached VIN + VDD = 2.12 V at ff_hot and full
+   scale, so XMT held 2.1 V across its gate oxide and XMGC 2.1 V across its drain junction, against
+   the 1.6 V of the model cards. Taking XMT's gate from the input side, as in the classic switch,
+   would have cured the oxide but left XMGC's junction, since every NMOS drain on BOOST sits on the
+   substrate. The boot capacitor now charges to VCM (0.6 V, from the reference divider), so BOOST
+   peaks at VIN + 0.6 = 1.5 V and no terminal pair exceeds that. The sampler bench prints the
+   largest voltage between any two terminals of any device as stress_v: 1.46, 1.49 and 1.42 V at
+   tt, ss_cold and ff_hot on the extracted sampler (`signoff run signoff/sampler.toml`). The largest
+   is XMS's gate to bulk while it conducts.
+
+Sampler SFDR with 0.6 V of gate drive
+   The lower gate drive made the switch resistance matter. At ss_cold the SFDR was 69.4 dB with
+   XMS at 1u, 85.3 dB at 4u and 91.9 dB at 8u, while at ff_hot the 8u switch fell to 66 dB. The
+   bench read each held value 20 ns before CK rose, after 1.9 us of hold in which the wide switch's
+   hot leakage drooped the floating bottom plate. In the modulator the DAC drives that plate from
+   P2D on, so the droop never reaches integrator 1. The bench now reads 60 ns after CK falls, where
+   P2D starts the transfer, and XMS is 4u: 101.7, 85.6 and 110.6 dB at tt, ss_cold and ff_hot,
+   extracted.
+
+Sampler layout
+   The first floorplan (one row of devices, the BOOST and CKB tracks running above it) met the SFDR
+   row at only 83.0 dB at ss_cold on the extracted netlist. Removing the capacitance of BOOST from
+   that netlist was worth about 5 dB, of TOP about 3 dB and of CKB about 3 dB, and coupling from
+   CKB to TOP costs more per femtofarad than capacitance to VSS, because CKB swings by VDD at every
+   edge. The cell now has two rows under the boot capacitor, which cuts BOOST's wire from about 27
+   to about 7 um, and CKB runs above XMT's n-well rather than across it (85.6 dB).
+   DRC traps met on the way: guard rings of different heights that share a tap bar merge their
+   contacts into illegal bars (CntB rules), so only rings of equal height share one. The kit's NMOS
+   generator with a ring at w = 0.5 um puts its Metal2 gate pads 0.105 um from the drain and
+   source strips (M2.b), so XMC is drawn without ring or gate vias. Lone via stacks need 0.4 um
+   Metal2 pads (M2.d).
+
+Integrator 1 layout
+   The first extraction gave an a1 error of 0.47 to 0.58% (integrator1 bench), because the routing
+   channel took its tracks in the order first met, so X1N ran beside SN (40 fF) and P2 beside SP
+   (32 fF). The tracks now follow a fixed order with the clocks at the bottom, every signal track
+   between two quiet ones and the summing nodes beside VBP, VSS and VDD only: 0.15 to 0.19%.
+   With the extracted integrator in the testmode bench, test_mode_shift read 0.72 mV against 0.1,
+   because every gate wire left its device on the same side, so P1T coupled 0.62 fF onto TP and
+   nothing onto TN. The N half is now drawn mirrored, every coupling comes in equal pairs, and the
+   shift is 0.010 mV at tt.
+   Other traps: narrow devices (w 0.15 and 0.3 um) with the generator's gate and contact vias break
+   Metal2 spacing and Metal1 area, so they are drawn without and get their own gate via. A PMOS
+   guard ring keeps Metal1 along its top and bottom edges even with gtc 0 and gbc 0, which shorted
+   gates to the well, so the PMOS have no ring and each same-bulk group has its own n-well taps.
+   The kit's cap_cmim generator draws nothing under 2 um, so the 1.18 um g-path capacitors are a
+   Metal5 plate with mimcc drawn by the script. findlabel returns a 5 nm box, so the script takes
+   its lower-left corner.
+
 
 SFDR coherence check
    The first check of a coherent record let the harmonics move with the fitted tone, so a

@@ -28,10 +28,10 @@ Plan review
      - With a1 = a2 = 1/2 a -3 dBFS tone drives OTA 2 to 0.906 V at ss_cold.
      - serious
      - a1 = 1/3, a2 = 0.39, outputs centred at 0.55 V.
-     - The density bench prints output_max_v and output_min_v of all four integrator outputs at each
-       corner and input. The start-up bench holds both common modes to 0.55 V. Not yet shown: the
-       outputs' extremes in the density runs include the switching glitches, so they do not yet
-       measure the settled swing against the 0.35 to 0.75 V window.
+     - The density bench prints the settled extremes of all four integrator outputs, sampled at the
+       end of each phase (settled_max_v, settled_min_v), with the differential and common-mode
+       extremes of x1 and x2, at each corner and input. They are printed, not held by a row yet.
+       The start-up bench holds both common modes to 0.55 V.
    * - DR3
      - The DAC could act on the previous decision while BIT showed the new one.
      - serious
@@ -60,13 +60,15 @@ Plan review
    * - DR7
      - 1024 samples of exactly 1 kHz hold only 256 distinct phases.
      - minor
-     - 256 samples of one 1 kHz period, reltol 1e-5, the held charge read where integrator 1 takes it.
-     - Sampler bench (row sampler_sfdr), on the schematic.
+     - 256 samples of one 1 kHz period, reltol 1e-5, each held value read 60 ns after CK falls, where
+       P2D starts integrator 1's transfer.
+     - Sampler bench (row sampler_sfdr), on the extracted sampler.
    * - DR8
      - A listed parent hides its children's layouts.
      - minor
      - Integrator 1 is one leaf with OTA 1 inside. The top is included by the decks, not listed.
-     - Not yet, since nothing is drawn.
+     - The integrator 1 configuration (DRC, LVS and its own a1 bench on the extraction), and the
+       models configuration, whose benches simulate both drawn leaves extracted.
    * - DR9
      - In P1 the feedback factor is about 0.91, so a margin shown in P2 alone can be 42 to 46 degrees.
      - minor
@@ -81,14 +83,13 @@ Plan review
      - OTA 1 flicker noise needs about 100 um2 an input device.
      - minor
      - 160 um2 PMOS input devices.
-     - Not yet. The noise estimate from .noise belongs to the model bench.
+     - `make noise` gives the device-by-device .noise estimate (design notes). The SNDR row that
+       carries it waits for the model.
    * - DR12
      - The worst of 16 seeds is only about 1.8 sigma.
      - minor
      - Offset and drift sized for a 3 sigma part.
-     - Trim bench over 16 seeds (row offset_untrimmed), which prints every value. The row is on the
-       pending list, because the reading deck's operating point failed for some seeds at tt and
-       ff_hot.
+     - Trim bench over 16 seeds at every corner (row offset_untrimmed), which prints every value.
    * - DR13
      - CMFB start-up within 32 cycles needs Cs/(Cs+Cc) of at least 0.12.
      - minor
@@ -136,4 +137,77 @@ Second reading
      - Most trim codes are never simulated, so a wrong MSB weight passes every row.
      - serious
      - A bench of integrator 1 with the trim DAC over all 32 codes at each corner.
-     - Trim_steps bench (rows trim_max_step, trim_monotonic and trim_span).
+     - Trim bench at every corner and seed: one cycle of every code reads the tree's output, codes 0
+       and 31 and codes 15 and 16 are read by integrator 1 (rows trim_max_step, trim_monotonic and
+       trim_span).
+
+Review of release 0.1
+---------------------
+
+The landed circuits, benches and CI results of release 0.1 were read and rerun by the same method.
+V10 to V12 are rules of the model and are covered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The trim step between codes 15 and 16 read 0.8116 and 0.8038 mV for two mismatch seeds at tt,
+       against 0.8 mV.
+     - serious
+     - The trim DAC is a 31-unit rppd ladder with a tree of NMOS switches and one 60 fF capacitor a
+       side, so each step is one resistor's drop. 0.26% sigma a step against the 1.6% window; the
+       arithmetic is in the design notes.
+     - Trim bench over 16 seeds at every corner (rows trim_max_step, trim_monotonic and trim_span).
+   * - V2
+     - A third of the offset readings gave no value, the operating point ending in a bare "Error:".
+     - serious
+     - The readings start from a ramp of supply, references, input and bias, and sim.run retries a
+       run whose operating point fails (pytest case in tests/test_sim.py).
+     - Row offset_untrimmed over 16 seeds at every corner.
+   * - V3
+     - XMT held 2.12 V across its gate oxide and XMGC 2.12 V across its drain junction at ff_hot.
+     - serious
+     - The boot capacitor charges to VCM (0.6 V), so BOOST stays at or under VIN + 0.6 V.
+     - Sampler bench, row sampler_stress (at most 1.6 V, extracted, every corner).
+   * - V4
+     - The CMFB sources of OTA 1 gave as much flicker noise as the input pair.
+     - serious
+     - XM10 and XM11 at four times the area; device-by-device noise table in the design notes.
+     - `make noise` (an estimate from .noise, outside CI). The SNDR row that carries it waits for
+       the model.
+   * - V5
+     - NMOS-only switches in the summer's x1 and x2 branches and the g path stall above 0.65 V at ss,
+       0 C and 1.08 V.
+     - minor
+     - Transmission gates. The summer's PMOS open on P1EB, the complement of P1A one gate early.
+     - Density rows at ss_cold and the crossings run; the clockgen bench counts P1EB in its
+       non-overlap.
+   * - V6
+     - The phase lines had no wire estimate, and the non-overlap is tightest at ff, 0 C, 1.32 V.
+     - minor
+     - 10 fF of wiring on each phase line in the top.
+     - Crossings run, corner ff_cold_high (doc/crossings.rst).
+   * - V7
+     - The trim was held at one extreme of supply or temperature at a time.
+     - minor
+     - Not fixed in this release. The trim bench reads the five conditions of offset_untrimmed
+       (27 C at 1.08, 1.2 and 1.32 V, and 0 and 85 C at 1.2 V). The four combined extremes each
+       need a transient of their own from the ramp, 40% more trim time than CI's 45 minutes leave.
+     - Nothing yet. The combined extremes belong with the trimmed offset of release 0.3.
+   * - V8
+     - The comparator bench drove 200 fF through 100 kOhm and loaded D with 90 fF.
+     - minor
+     - Each input floats on the summer's 100 fF load once a switch opens 3 ns before CK, and D and
+       DB drive the transistors of the BIT driver and DAC gating.
+     - Comparator bench (rows comparator_resolve and comparator_sign).
+   * - V9
+     - CI took 87 of its 120 minutes, most of it in density runs of 21 to 28 minutes.
+     - serious
+     - See the design notes on run time.
+     - The density bench's decision_errors row at every corner and input, and CI's recorded time.

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -7,8 +6,11 @@ from . import estimators, sim
 
 A1 = 1 / 3
 PATTERN = 4
-SETTLE = 6
 GROUPS = 3
+
+# Cycles from the ramp to the first reading. The drift of x1 carried a start-up part that fell by a
+# quarter every two cycles and was still 0.1 mV a cycle after 16 cycles at tt.
+SETTLE = 20
 
 # Supply, references, input and bias ramp from zero, then the clock starts. A DC operating point of
 # this deck failed for a third of the mismatch seeds (rppd voltages beyond their range during Newton).
@@ -17,13 +19,36 @@ START = 2.5e-6
 BIAS = "VBP VBN VCP VCN"
 
 
-def circuit():
-    """Integrator 1 with its samplers, trim DAC, clocks and bias.
+# Bench phases, as offsets from the rising clock edge: (line, rises, falls), each through 500 Ohm with
+# 1 ns edges. They follow the clock generator at tt (clockgen bench): P1 lags P1A by 15 ns, P2 rises
+# 50 ns after P1A falls and P2D lags P2 by 15 ns.
+PHASES = [("P1A", 19e-9, 0.5 * sim.PERIOD + 1e-9), ("P1", 34e-9, 0.5 * sim.PERIOD + 16e-9),
+          ("P1S", 35e-9, 0.5 * sim.PERIOD + 17e-9),
+          ("P2", 0.5 * sim.PERIOD + 51e-9, 1e-9), ("P2D", 0.5 * sim.PERIOD + 66e-9, 16e-9)]
+
+
+def bench_phases():
+    """P1, P1A, P1S, P2 and P2D with their complements from pulse sources, and P1T held low.
+
+    Each phase swings to the supply as it is, through the ramp too."""
+    lines = ["* PHASES"]
+    for line, rises, falls in PHASES:
+        width = (falls - rises) % sim.PERIOD - 1e-9
+        for name, low, high in [(line, 0, 1), (line + "B", 1, 0)]:
+            lines += [f"V{name} {name}U 0 PULSE({low} {high} {START + rises:.6e} 1n 1n {width:.6e} {sim.PERIOD:.6e})",
+                      f"B{name} {name}S 0 V = v(VDD) * v({name}U)", f"R{name} {name}S {name} 500"]
+    lines += ["VP1T P1T 0 0"]
+    return lines
+
+
+def circuit(clocks=True):
+    """Integrator 1 with its samplers, trim DAC, clocks (or bench phases) and bias.
 
     x2 is held at the output common mode, so the g path adds no charge, and the next stage is
     represented by its capacitance (Cs2 and the summer branch) on each output."""
     return [
-        "XCLK VDD 0 CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen",
+        *(["XCLK VDD 0 CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen"] if clocks
+          else bench_phases()),
         "XSP VDD 0 INP BP P1S P1SB VCM sampler",
         "XSN VDD 0 INN BN P1S P1SB VCM sampler",
         f"XI1 VDD 0 BP BN X1P X1N TP TN VOCM VOCM D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM {BIAS} integrator1",
@@ -51,14 +76,16 @@ def dac_pattern(pattern=PATTERN):
     width = pattern / 2 * period - 2e-9
     return [
         "* DAC BIT",
-        f"VD DS 0 PULSE({{vdd}} 0 {edge:.6e} 2n 2n {width:.6e} {pattern * period:.6e})",
+        f"VD DU 0 PULSE(1 0 {edge:.6e} 2n 2n {width:.6e} {pattern * period:.6e})",
+        "BD DS 0 V = v(VDD) * v(DU)",
         "RD DS D 500",
-        f"VDB DBS 0 PULSE(0 {{vdd}} {edge:.6e} 2n 2n {width:.6e} {pattern * period:.6e})",
+        f"VDB DBU 0 PULSE(0 1 {edge:.6e} 2n 2n {width:.6e} {pattern * period:.6e})",
+        "BDB DBS 0 V = v(VDD) * v(DBU)",
         "RDB DBS DB 500",
     ]
 
 
-def preamble(header, netlist, title, vin_fs=0.0, test=0, trim_sources=True, pattern=PATTERN):
+def preamble(header, netlist, title, vin_fs=0.0, test=0, trim_sources=True, pattern=PATTERN, clocks=True):
     return [
         f"* {title}",
         f'.include "{header}"',
@@ -66,39 +93,106 @@ def preamble(header, netlist, title, vin_fs=0.0, test=0, trim_sources=True, patt
         ".options method=gear reltol=1e-4 rshunt=1e12",
         sim.sources(vin_fs, 16, test=test, clock_delay=START, trim_sources=trim_sources, ramp=RAMP),
         *dac_pattern(pattern),
-        *circuit(),
+        *circuit(clocks),
     ]
 
 
-def x1_instants(first, count):
-    """The middle of P1 in every fourth cycle from `first`, where x1 holds at the same point of the pattern."""
-    return START + (first + PATTERN * np.arange(count) + 0.25) * sim.PERIOD
+def x1_instants(first, count, pattern=PATTERN):
+    """The middle of P1 once a pattern from `first`, where x1 holds at the same point of the pattern."""
+    return START + (first + pattern * np.arange(count) + 0.25) * sim.PERIOD
 
 
-def drift(time, x1, first, groups):
-    return estimators.offset_from_drift(sim.at_times(time, x1, x1_instants(first, groups + 1)), A1, PATTERN)
+def drift(time, x1, first, groups, pattern=PATTERN):
+    instants = x1_instants(first, groups + 1, pattern)
+    return estimators.offset_from_drift(sim.at_times(time, x1, instants), A1, pattern)
 
 
-def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30):
-    """{(temp, vdd, code): input-referred offset in volts} for each point, each from a transient of its
-    own but all in one ngspice run, so that a mismatch sample is drawn once for every reading."""
+def windows(points, first=SETTLE, pattern=PATTERN):
+    """Cycle at which each window of one transient starts, for points in the order given.
+
+    A point (temp, vdd, code) is an offset reading of pattern * GROUPS cycles, as is one with a fourth
+    entry that tells repeated readings apart, and a point (temp, vdd, code, "probe") is one cycle, at
+    the end of which the probes are read. A window starts at once
+    after the one before, since a new code acts from the cycle in which it is set."""
+    starts, cycle = [], first
+    for point in points:
+        starts.append(cycle)
+        cycle += _length(point, pattern)
+    return starts, cycle
+
+
+def _probe(point):
+    return len(point) > 3 and point[3] == "probe"
+
+
+def _length(point, pattern):
+    return 1 if _probe(point) else pattern * GROUPS
+
+
+def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), clocks=True, pattern=PATTERN,
+             options=None):
+    """{point: value} for each point: the input-referred offset in volts for a reading (temp, vdd,
+    code), and the list of probe values for a probe point (temp, vdd, code, "probe").
+
+    The points of one temperature and supply run one after another in one transient from the ramp,
+    the code stepping between windows in the middle of P1. A step of the supply inside a transient
+    left x1 drifting by 0.5 to 1 mV (input-referred) for many cycles, so each supply has its own.
+    Every transient runs in one ngspice run through alterparam and reset, so that a mismatch sample
+    is drawn once for every reading. Probes are read at the end of P2, 0.72 of a cycle after their
+    code is set, when both trim capacitors have had a whole phase on the tree's output."""
     header, netlist, folder = sim.environment()
-    stop = START + (SETTLE + PATTERN * GROUPS + 0.5) * sim.PERIOD
-    text = preamble(header, netlist, "integrator 1 offset readings", vin_fs, test) + [".control", "set wr_singlescale"]
-    runs = []
-    for temp, vdd, code in points:
-        stem = f"x1_{temp:g}C_{vdd:g}V_code{code}".replace(".", "p")
-        text += [f"alterparam vdd={vdd}"]
-        text += [f"alterparam trim{bit}={level}" for bit, level in enumerate(sim.code_bits(code))]
-        text += ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 20n", f"wrdata {stem}.txt v(x1p)-v(x1n)", "destroy all"]
-        runs.append(((temp, vdd, code), stem))
+    conditions = list(dict.fromkeys(point[:2] for point in points))
+    groups = [[point for point in points if point[:2] == condition] for condition in conditions]
+    length = max(len(group) for group in groups)
+
+    # One PWL shape for every transient: the TRIM levels and the edges are parameters
+    text = preamble(header, netlist, "integrator 1 offset readings", vin_fs, test, trim_sources=False,
+                    pattern=pattern, clocks=clocks)
+    text = "\n".join(text).splitlines()
+    if options:
+        text = [options if line.startswith(".options") else line for line in text]
+    for bit in range(5):
+        text += [f"VTRIM{bit} TRIMS{bit} 0 PWL({_shape(f'bit{bit}_', length)})", f"RTRIM{bit} TRIMS{bit} TRIM{bit} 500"]
+    plans, values = [], []
+    for group in groups:
+        starts, end = windows(group, pattern=pattern)
+        edges = [START + (cycle + 0.25) * sim.PERIOD for cycle in starts]
+        stop = START + (end + 0.5) * sim.PERIOD
+        edges += [stop + 1e-6 * (k + 1) for k in range(length - len(group))]
+        padded = group + [group[-1]] * (length - len(group))
+        setting = {f"edge{k}": edge for k, edge in enumerate(edges)}
+        for bit in range(5):
+            setting.update({f"bit{bit}_{k}": sim.code_bits(point[2])[bit] * point[1] for k, point in enumerate(padded)})
+        setting["vdd"] = group[0][1]
+        values.append((group[0][0], setting, stop))
+        plans.append((group, starts, f"x1_{group[0][0]:g}C_{group[0][1]:g}V".replace(".", "p")))
+    text += [f".param {key}={value:.9g}" for key, value in values[0][1].items() if key != "vdd"]
+    text += [".control", "set wr_singlescale"]
+    listed = " ".join(["v(x1p)-v(x1n)", *probes])
+    for (temp, setting, stop), (_, _, stem) in zip(values, plans):
+        text += [f"alterparam {key}={value:.9g}" for key, value in setting.items()]
+        text += ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 20n", f"wrdata {stem}.txt {listed}", "destroy all"]
     text += [".endc", ".end", ""]
     sim.run("\n".join(text), folder, name, minutes, fallback=FALLBACK)
+
     found = {}
-    for key, stem in runs:
-        time, (x1,) = sim.read_columns(Path(folder) / f"{stem}.txt", 1)
-        found[key] = drift(time, x1, SETTLE, GROUPS)
+    for group, starts, stem in plans:
+        time, columns = sim.read_columns(Path(folder) / f"{stem}.txt", 1 + len(probes))
+        for point, start in zip(group, starts):
+            if _probe(point):
+                instant = [START + (start + 0.97) * sim.PERIOD]
+                found[point] = [float(sim.at_times(time, column, instant)[0]) for column in columns[1:]]
+            else:
+                found[point] = drift(time, columns[0], start, GROUPS, pattern)
     return found
+
+
+def _shape(name, length):
+    """PWL points that hold {name0} and step to {name1} and so on at {edge1} onwards."""
+    points = [f"0 {{{name}0}}"]
+    for k in range(1, length):
+        points.append(f"{{edge{k}}} {{{name}{k - 1}}} {{edge{k}+2n}} {{{name}{k}}}")
+    return " ".join(points)
 
 
 def sweep_order():
@@ -107,33 +201,3 @@ def sweep_order():
     for low in range(16):
         order += [low, 31 - low]
     return order
-
-
-def code_sweep(hold=8, name="code_sweep", minutes=40):
-    """{code: input-referred offset in volts} from one transient in which TRIM steps through every code,
-    each held for `hold` cycles under an alternating DAC bit.
-
-    A code takes effect from the cycle in which it is set, because the trim capacitors' top plates
-    are still on VCMI when their bottom plates move."""
-    header, netlist, folder = sim.environment()
-    # Code 0 is held once more at the start and its first reading dropped: at ff_hot the first window
-    # still carried the start-up drift and read -7.2 mV against the -12.3 mV of the ladder.
-    order = [0] + sweep_order()
-    edges = [START + (k * hold + 0.25) * sim.PERIOD for k in range(len(order))]
-    text = preamble(header, netlist, "integrator 1 over every trim code", trim_sources=False, pattern=2)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    for bit in range(5):
-        levels = [sim.code_bits(code)[bit] * vdd for code in order]
-        points = [f"0 {levels[0]:g}"]
-        for k in range(1, len(order)):
-            points += [f"{edges[k]:.6e} {levels[k - 1]:g}", f"{edges[k] + 2e-9:.6e} {levels[k]:g}"]
-        text += [f"VTRIM{bit} TRIMS{bit} 0 PWL({' '.join(points)})", f"RTRIM{bit} TRIMS{bit} TRIM{bit} 500"]
-    stop = START + (len(order) * hold + 0.5) * sim.PERIOD
-    text += [".control", "set wr_singlescale", f"tran 10n {stop:.6e} 0 20n", "wrdata sweep.txt v(x1p)-v(x1n)", ".endc", ".end", ""]
-    sim.run("\n".join(text), folder, name, minutes, fallback=FALLBACK)
-    time, (x1,) = sim.read_columns(Path(folder) / "sweep.txt", 1)
-    found = {}
-    for k, code in enumerate(order):
-        instants = START + (k * hold + np.arange(hold + 1) + 0.25) * sim.PERIOD
-        found[code] = estimators.offset_from_drift(sim.at_times(time, x1, instants), A1)
-    return found

@@ -289,13 +289,36 @@ def run_post(folder, monkeypatch, capsys):
     return status, capsys.readouterr().out
 
 
-def test_sampler_post_prints_sfdr(tmp_path, monkeypatch, capsys):
+NODES = ["v(vdd)", "v(in)", "v(bottom)", "v(ck)", "v(ckb)", "v(vcm)", "v(xdut.boost)", "v(xdut.top)",
+         "v(xdut.bottom)", "v(xdut.cascode)"]
+
+
+def write_nodes(folder, boost_peak=1.5, samples=256):
+    levels = {name: np.full(samples, 0.6) for name in NODES}
+    levels["v(vdd)"] = np.full(samples, 1.2)
+    levels["v(xdut.boost)"][100] = boost_peak
+    rows = "".join(f" {n * 1e-8:.8e} " + " ".join(f"{levels[name][n]:.8e}" for name in NODES) + "\n"
+                   for n in range(samples))
+    (folder / "sampler_nodes.txt").write_text(" time " + " ".join(NODES) + "\n" + rows)
+
+
+def test_sampler_post_prints_sfdr_and_stress(tmp_path, monkeypatch, capsys):
     held = 0.25 + tone(256, 1, 0.3) + tone(256, 2, 3e-5)
     rows = "".join(f" {n * 3.90625e-6:.8e}  {value:.8e}\n" for n, value in enumerate(held))
     (tmp_path / "sampler_held.txt").write_text(" time held\n" + rows)
+    write_nodes(tmp_path)
     status, printed = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert printed.strip() == "sfdr_db = 80.00"
+    # BOOST at 1.5 V against the grounded bulk of XMS is the largest pair
+    assert printed.split() == ["sfdr_db", "=", "80.00", "stress_v", "=", "1.5000"]
+
+
+def test_sampler_post_fails_without_node_record(tmp_path, monkeypatch, capsys):
+    held = 0.25 + tone(256, 1, 0.3) + tone(256, 2, 3e-5)
+    rows = "".join(f" {n * 3.90625e-6:.8e}  {value:.8e}\n" for n, value in enumerate(held))
+    (tmp_path / "sampler_held.txt").write_text(" time held\n" + rows)
+    status, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert isinstance(status, str) and "sampler_nodes.txt" in status
 
 
 @pytest.mark.parametrize("case", [None, "held_good.txt", "held_text.txt", "held_empty.txt"])

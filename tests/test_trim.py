@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from kumsid import trim
+from kumsid import offset, trim
 
 STEP = 0.774e-3
 
@@ -42,3 +42,15 @@ def test_offsets_beyond_the_range_clamp():
 def test_garbled_inputs_fail(offset, step):
     with pytest.raises(ValueError):
         trim.nearest_code(offset, step)
+
+
+def test_windows_follow_one_another():
+    points = [(27, 1.2, 16), (27, 1.2, 15), (27, 1.2, 0)]
+    starts, end = offset.windows(points, first=6, pattern=4)
+    assert starts == [6, 18, 30] and end == 42
+
+
+def test_probe_windows_take_one_cycle():
+    points = [(27, 1.2, 16), (27, 1.2, 0, "probe"), (27, 1.2, 31, "probe"), (27, 1.2, 15)]
+    starts, end = offset.windows(points, first=6, pattern=2)
+    assert starts == [6, 12, 13, 14] and end == 20

@@ -7,8 +7,10 @@ the power manager of an AI accelerator: 78 dB SNDR in a 1 kHz band at under 18 u
 +-0.6 V differential around 0.6 V, against references of 0.9 V and 0.3 V. The clock is 256 kHz
 (OSR 128).
 
-This is release 0.1: the whole modulator on transistors at the typical corner, converting DC inputs
-to the correct ones density, with a bench for every transistor row of the specification.
+This is release 0.2: the whole modulator on transistors at every corner and over the fixed-seed
+mismatch set, with its core drawn. Both samplers and integrator 1 (with OTA 1 and its
+common-centroid capacitor array) are laid out in Magic, clean in DRC and LVS, and every bench that
+contains them simulates their extracted netlists.
 
 ## Block diagram
 
@@ -19,7 +21,7 @@ to the correct ones density, with a bench for every transistor row of the specif
   (1 kOhm)       (bootstrapped)  (OTA 1, Cs1 1 pF,      (OTA 2)      |   (StrongARM,    latch
                                   Ci1 3 pF) <---- g (2.28 fF) -------+    SR latch)       |
                                      ^   ^                                                |
-                       reference DAC +   + trim DAC (5 bits, +-12 mV) <-- TRIM[4:0]      |
+                       reference DAC +   + trim DAC (31-step ladder, +-12 mV) <-- TRIM[4:0] |
                          ^                        ^                                       |
             VREFP/VREFN -+-- rppd divider --------+ (VCMI, VOCM, VCM, trim steps)          |
                                      D, DB <----------------------------------------------+
@@ -31,17 +33,23 @@ reaches the quantiser directly, so the integrators carry only shaped quantisatio
 OTAs run on a few microamps. A small path from x2 into integrator 1 moves the two NTF zeros from DC
 to about 700 Hz.
 
-| block | file | MOS devices |
-|---|---|---|
-| sampler (one a side) | circuits/sampler.spice | 7 |
-| integrator 1 with OTA 1 | circuits/integrator1.spice, circuits/ota1.spice | 25 + 17 |
-| integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 9 + 17 |
-| summer | circuits/summer.spice | 13 |
-| comparator | circuits/comparator.spice | 39 |
-| trim DAC and reference divider | circuits/trim_dac.spice | 34 |
-| clock generator | circuits/clockgen.spice | 56 |
-| bias | circuits/bias.spice | 9 |
-| top, with the BIT driver | circuits/kumsid.spice | 4 |
+| block | file | MOS devices | layout |
+|---|---|---|---|
+| sampler (one a side) | circuits/sampler.spice | 7 | layout/sampler.tcl |
+| integrator 1 with OTA 1 | circuits/integrator1.spice, circuits/ota1.spice | 27 + 17 | layout/integrator1.tcl |
+| integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 9 + 17 | |
+| summer | circuits/summer.spice | 17 | |
+| comparator | circuits/comparator.spice | COMPARATOR_COUNT | |
+| trim DAC and reference divider | circuits/trim_dac.spice | 76 | |
+| clock generator | circuits/clockgen.spice | CLOCKGEN_COUNT | |
+| bias | circuits/bias.spice | 9 | |
+| top, with the BIT driver | circuits/kumsid.spice | 4 | |
+
+The sampler's boot capacitor charges to VCM (0.6 V from the reference divider) rather than VDD, so
+no device sees more than 1.5 V across any two terminals. The trim DAC is a voltage DAC: a ladder of
+31 equal rppd units between VCMI and VOCM, a tree of NMOS switches that takes the selected tap to
+one 61 fF capacitor a side, so each step is the drop across one resistor and holds its 0.774 to
+0.800 mV window at 3 sigma of mismatch (doc/design_notes.rst).
 
 ## Ports
 
@@ -56,7 +64,8 @@ to about 700 Hz.
 | TRIM[4:0] | in | trim code, offset binary (0 is -12 mV, 31 is +12 mV) |
 | BIT | out | bitstream, valid from P2 to the next P2 |
 
-The trim search logic (RST_N, CODE[4:0], DONE) is not built in this release.
+The trim search logic (RST_N, CODE[4:0], DONE) is not built in this release. The sampler cell keeps
+a CK pin, which its devices no longer use since the recharge switch moved to CKB.
 
 ## Results
 
@@ -103,10 +112,11 @@ density runs (21 to 28 minutes each, eight at a time) and the 48 trim runs.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first simulates the whole modulator on
-transistors at typical for one DC input (VIN as a fraction of full scale) and prints its density and
-error. The second runs the tests: pytest on the measurement code, then `signoff run` on every
-configuration in `signoff/`.
+Two commands do all the set-up on a fresh machine. The first draws the layouts, then simulates the
+whole modulator on transistors, with the drawn core extracted, at typical for one DC input (VIN as a
+fraction of full scale) and prints its density and error. The second runs the tests: pytest on the
+measurement code, then `signoff run` on every configuration in `signoff/` (the models
+configuration of the modulator and the analog configurations of the two drawn blocks).
 
     make density VIN=0.3
     make test
@@ -116,16 +126,25 @@ IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict,
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which CI prints.
 
-`make sim BENCH=ota1 CORNER=ss_cold` runs one bench at one corner while designing.
+`make sim BENCH=ota1 CORNER=ss_cold` runs one bench at one corner while designing. Longer runs stay
+outside CI and record their results in doc/:
+
+| target | what it runs | results |
+|---|---|---|
+| `make layout` | the Magic scripts in layout/, into build/layout | |
+| `make pictures` | doc/layout_sampler.png and doc/layout_integrator1.png from the drawn GDS | |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.rst |
+| `make noise` | OTA 1 noise by device from .noise, an estimate | doc/design_notes.rst |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
+| layout/ | one Magic Tcl script a drawn block, and the GDS step that adds rppd's EXTBlock layer |
 | benches/ | ngspice decks and the Python command benches |
 | kumsid/ | measurement code (estimators, offset readings, trim code) |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
-| tools/ | generators of committed data (gm/ID curves) |
-| doc/ | design notes, design review, gm/ID curves |
+| tools/ | generators of committed data (gm/ID curves, layout pictures, the OTA 1 noise table) |
+| doc/ | design notes, design review, crossings, gm/ID curves, layout pictures |
