@@ -42,10 +42,12 @@ def main():
 
     # MODULATOR
     stop = FIRST_EDGE + (START + LENGTH + 1) * sim.PERIOD
-    vectors = ["v(bit)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
-    time, (bit, x1p, x1n, x2p, x2n) = sim.transient(
+    vectors = ["v(bit)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
+               "v(xdut.cp)", "v(xdut.cn)", "v(xdut.p1ab)"]
+    time, (bit, x1p, x1n, x2p, x2n, cp, cn, p1ab) = sim.transient(
         lambda options, delay, restart: modulator_circuit(header, netlist, vin_fs, code, options, delay, restart),
-        folder, "modulator", stop, vectors, FIRST_EDGE, settled=RAMP, minutes=45)
+        folder, "modulator", stop, vectors, FIRST_EDGE, settled=RAMP, minutes=45, events=sim.PHASE_LINES,
+        pacers=sim.DECISION_PACERS)
     start = FIRST_EDGE
     vdd = float(os.environ["SIGNOFF_VDD"])
     instants = start + (np.arange(START + LENGTH) + 0.25) * sim.PERIOD
@@ -56,12 +58,20 @@ def main():
     print(f"density_fs = {estimate:.5f}")
     print(f"error_pct = {estimators.density_error_pct(estimate, vin_fs):.4f}")
 
+    # DECISIONS
+    errors, decisions, smallest = sim.decision_errors(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd)
+    print(f"decision_errors = {errors}")
+    print(f"decisions = {decisions}")
+    print(f"smallest_input_mv = {smallest * 1e3:.3f}")
+
     # INTEGRATOR SWING
     after = time >= start + START * sim.PERIOD
     outputs = np.vstack([x1p, x1n, x2p, x2n])[:, after]
     print(f"output_max_v = {outputs.max():.4f}")
     print(f"output_min_v = {outputs.min():.4f}")
-
+    swing = sim.settled_swing(time, x1p, x1n, x2p, x2n, FIRST_EDGE, LENGTH, start=START)
+    for key, value in swing.items():
+        print(f"{key} = {value:.4f}")
 
 if __name__ == "__main__":
     try:

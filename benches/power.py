@@ -31,7 +31,8 @@ def main():
     vectors = ["v(vdd)", "vvdd#branch", "v(refp)", "vrefp#branch", "v(refn)", "vrefn#branch", "v(ibias)"]
     time, (vdd, ivdd, vrefp, irefp, vrefn, irefn, vbias) = sim.transient(
         lambda options, delay, restart: circuit(header, netlist, options, delay, restart),
-        folder, "power", stop, vectors, START, settled=RAMP, minutes=40)
+        folder, "power", stop, vectors, START, settled=RAMP, minutes=40, events=sim.PHASE_LINES,
+        pacers=sim.DECISION_PACERS)
 
     # Power delivered by the supply, both references and the IBIAS source over 64 whole cycles after 16.
     # The clock and control sources are left out because their charge is the driving logic's.

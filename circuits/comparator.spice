@@ -17,16 +17,25 @@ XM11 node_p CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ reset within the low phase
 Cw1 out_n VSS 5f
 Cw2 out_p VSS 5f
 
+* OUTPUT BUFFERS
+* Both inverters sit in the same state at every reset, so the StrongARM outputs see equal loads
+* whatever the last decision was. With the SR latch gates on the outputs, the load followed the
+* stored state, and inputs of up to 1.8 mV were decided the wrong way.
+XMBN1 on out_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum load on the StrongARM
+XMBP1 on out_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum load on the StrongARM
+XMBN2 op out_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum load on the StrongARM
+XMBP2 op out_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum load on the StrongARM
+
 * SR LATCH
-* each latch output goes to the lower NMOS of its NAND, so both sides see the same load
-XM12 decision out_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum gate load on the latch
-XM13 decision decision_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum gate load on the latch
-XM14 decision decision_b sr_n VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter width
-XM15 sr_n out_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter width
-XM16 decision_b out_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum gate load on the latch
-XM17 decision_b decision VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum gate load on the latch
-XM18 decision_b decision sr_p VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter width
-XM19 sr_p out_p VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter width
+* NOR latch on the buffered outputs; each buffer goes to the upper PMOS of its NOR
+XM12 decision_b on VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM13 decision_b decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM14 decision_b decision sr_n VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair, twice the inverter width
+XM15 sr_n on VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair, twice the inverter width
+XM16 decision op VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM17 decision decision_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM18 decision decision_b sr_p VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair, twice the inverter width
+XM19 sr_p op VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair, twice the inverter width
 Cw3 decision VSS 5f
 Cw4 decision_b VSS 5f
 
@@ -65,6 +74,8 @@ Cw6 D VSS 5f
 Cwtail tail VSS 5f
 Cwnode_n node_n VSS 5f
 Cwnode_p node_p VSS 5f
+Cwon on VSS 2f
+Cwop op VSS 2f
 Cwsr_n sr_n VSS 2f
 Cwsr_p sr_p VSS 2f
 Cwmaster master VSS 5f

@@ -60,9 +60,8 @@ def circuit(clocks=True):
     ]
 
 
-# Second try after a stop. A first try at reltol 7e-5 failed its operating point at ff_hot where
-# 1e-5 runs through (density and test-mode readings), so the retry is 1e-5 alone.
-FALLBACK = (".options method=gear reltol=1e-5 rshunt=1e12",)
+# Later tries after a stop, tighter each time, skipping the options a run started with
+FALLBACK = (".options method=gear reltol=1e-4 rshunt=1e12", ".options method=gear reltol=1e-5 rshunt=1e12")
 
 
 def dac_pattern(pattern=PATTERN):
@@ -173,7 +172,8 @@ def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), c
         text += [f"alterparam {key}={value:.9g}" for key, value in setting.items()]
         text += ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 20n", f"wrdata {stem}.txt {listed}", "destroy all"]
     text += [".endc", ".end", ""]
-    sim.run("\n".join(text), folder, name, minutes, fallback=FALLBACK)
+    first = next(line for line in text if line.startswith(".options"))
+    sim.run("\n".join(text), folder, name, minutes, fallback=tuple(line for line in FALLBACK if line != first))
 
     found = {}
     for group, starts, stem in plans:

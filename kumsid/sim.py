@@ -21,20 +21,42 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
 
 
-# ngspice's default chgtol of 1e-14 C lets the truncation-error test pass a step in which a node of a
-# few femtofarads swings by volts, and the OSDI transistors add no test of their own, so latches
-# changed state inside one long step. At 1e-16 C the StrongARM and both capture latches still flipped
-# together in single 4 ns steps at ss_cold, and BIT moved a few nanoseconds early at tt; the same
-# two segments run again at 1e-17 C showed neither, for about 17% more run time. A segment that
-# stops runs again with the next options in turn.
-OPTIONS = [".options method=gear reltol=1e-3 chgtol=1e-17 rshunt=1e12",
-           ".options method=gear reltol=7e-4 chgtol=1e-17 rshunt=1e12",
+# Segments after the first run at ngspice's default chgtol. At that tolerance alone the capture latches
+# flipped inside single long steps, about one decision in eight at tt, wherever a slow ramp in the clock
+# generator tipped its inverter in the middle of a step. Each such segment therefore gets solver
+# breakpoints ahead of every clock event that the first segment measured, which keeps the step short
+# through the event. chgtol = 1e-17 C everywhere held every latch as well, at over twice the run time.
+OPTIONS = [".options method=gear reltol=1e-3 rshunt=1e12",
+           ".options method=gear reltol=7e-4 rshunt=1e12",
+           ".options method=gear reltol=1e-3 chgtol=1e-17 rshunt=1e12",
            ".options method=gear maxord=1 reltol=1e-3 chgtol=1e-17 rshunt=1e12"]
+
+# The first segment knows no event times yet, so it runs at the tight chgtol throughout.
+FIRST_OPTIONS = OPTIONS[2:]
 
 # Segments end 0.9 of a period after a rising clock edge, where CLK is low and both integrators have
 # settled long before.
 RESTART_PHASE = 0.9
 SEGMENT = 8
+LEAD_IN = 2
+
+# Breakpoints come this long before each event's mid-supply crossing on its phase line, where the
+# slow ramp inside the clock generator starts to tip the next inverter. Events this close after a
+# clock source edge need none, since the source's own breakpoints already shorten the step there.
+BREAK_LEADS = (8e-9, 3e-9)
+SOURCE_EDGE_SHADOW = 6e-9
+EVENT_DRIFT = 2e-9
+
+# A comparator decision is a difference of a millivolt or less between two outputs that fall by a
+# volt together, and the truncation test, which weighs each node against its own charge, let the
+# StrongARM reverse inside one 190 ps step. A behavioural copy of each listed difference on its own
+# capacitor holds the step to a fraction of the regeneration time while the difference grows; the
+# capacitor's charge floor (chgtol over 100 pF) is 0.1 mV.
+PACER_FARADS = 100e-12
+
+# Phase lines and comparator outputs of the macro as the whole-circuit benches instantiate it (XDUT)
+PHASE_LINES = ["v(xdut.p1a)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.p2d)"]
+DECISION_PACERS = [("xdut.xcmp.out_n", "xdut.xcmp.out_p")]
 
 BARE_ERROR = re.compile(r"^\s*Error:\s*$", re.M)
 OPERATING_POINT = "no operating point"
@@ -62,7 +84,7 @@ def run(deck_text, folder, name, minutes=30, fallback=()):
 
 
 def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, minutes=45, segment=SEGMENT,
-              tries=2 * len(OPTIONS)):
+              tries=None, events=(), lead_in=LEAD_IN, pacers=()):
     """A long transient of the whole circuit, run in segments of `segment` clock cycles.
 
     With the OSDI models a 'timestep too small' stop leaves NaN in the solution, and every smaller step
@@ -70,51 +92,130 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
     ends by writing every node voltage (wrnodev); the next one holds every node there with .ic, finds
     its operating point and goes on with the clock in the same phase. A segment that stops is run
     again from its start with the next options. make_circuit(options, clock_delay, restart) writes
-    the deck without its control part; a restart has DC sources. Returns the time and the vectors,
-    joined."""
+    the deck without its control part; a restart has DC sources.
+
+    `events` names the phase lines whose mid-supply crossings mark the clock events. The first
+    segment, `lead_in` cycles after `settled`, runs at the tight options and measures them; every
+    later segment runs at the default tolerance with breakpoints ahead of each event. Without
+    `events` every segment runs at the tight options. Each pair of nodes in `pacers` gets a pacer
+    (pacer_source). Returns the time and the vectors, joined."""
     folder = Path(folder).resolve()
+    saved = list(vectors) + [vector for vector in events if vector not in vectors]
     instants = [first_edge + (k + RESTART_PHASE) * PERIOD for k in range(int((stop - first_edge) / PERIOD) + 1)]
     instants = [t for t in instants if settled < t < stop - 0.5 * PERIOD]
-    ends = instants[segment - 1::segment] + [stop]
-    begin, held = 0.0, None
+    first = lead_in if events else segment
+    ends = instants[first - 1::segment] + [stop]
+    begin, held, offsets = 0.0, None, None
     times, columns = [], []
     for number, end in enumerate(ends):
-        for attempt in range(tries):
+        choices = OPTIONS if offsets is not None else FIRST_OPTIONS
+        count = tries or 2 * len(choices)
+        for attempt in range(count):
             label = f"{name}_{number}_{attempt}" if number or attempt else name
-            options = OPTIONS[attempt % len(OPTIONS)]
+            options = choices[attempt % len(choices)]
             if held is None:
-                circuit = make_circuit(options, first_edge, False)
+                circuit = make_circuit(options, first_edge, False) + pacer_source(pacers)
+                edge = first_edge
             else:
                 edge = first_edge + np.ceil((begin - first_edge) / PERIOD) * PERIOD
-                circuit = make_circuit(options, edge - begin, True) + "\n".join(held) + "\n"
+                circuit = make_circuit(options, edge - begin, True) + pacer_source(pacers)
+                if offsets is not None:
+                    circuit += breakpoint_source(offsets, edge - begin, end - begin)
+                circuit += "\n".join(held) + "\n"
             state = folder / f"{label}.ic"
             state.unlink(missing_ok=True)
-            text = circuit + _control(end - begin, vectors, f"{label}.txt", state.name)
+            text = circuit + _control(end - begin, saved, f"{label}.txt", state.name)
             log = _run_once(text, folder, label, minutes, stops=True)
-            time, values = read_columns(folder / f"{label}.txt", len(vectors))
+            time, values = read_columns(folder / f"{label}.txt", len(saved))
             if time[-1] >= end - begin - 1e-12:
                 break
             if not STOP.search(log):
                 raise SimulationError(f"{label}: the transient ended at {time[-1] + begin:.4e} s without a reason")
             # The message must not repeat ngspice's words, which signoff reads as a failed run.
             print(f"{name}: segment {number} stopped at {time[-1] + begin:.4e} s; it runs again from "
-                  f"{begin:.4e} s with '{OPTIONS[(attempt + 1) % len(OPTIONS)]}'", file=sys.stderr)
+                  f"{begin:.4e} s with '{choices[(attempt + 1) % len(choices)]}'", file=sys.stderr)
         else:
-            raise SimulationError(f"{name}: segment {number} stopped in all {tries} tries")
+            raise SimulationError(f"{name}: segment {number} stopped in all {count} tries")
         last = number == len(ends) - 1
+        if events and not last:
+            found = clock_events(time, [values[saved.index(vector)] for vector in events], edge - begin)
+            if offsets is not None:
+                _check_drift(name, number, offsets, found)
+            offsets = found
         keep = time <= time[-1] if last else time < time[-1]
         times.append(time[keep] + begin)
-        columns.append([vector[keep] for vector in values])
+        columns.append([vector[keep] for vector in values[:len(vectors)]])
         if not last:
             held = _read_state(state)[1]
             begin = end
     return np.concatenate(times), [np.concatenate([piece[k] for piece in columns]) for k in range(len(vectors))]
 
 
+# CLOCK EVENTS
+
+def crossings(time, value, level, rising=True):
+    """Instants at which `value` passes `level` going up (or down), interpolated between points."""
+    before, after = value[:-1] - level, value[1:] - level
+    found = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
+    return time[found] + (time[found + 1] - time[found]) * before[found] / (before[found] - after[found])
+
+
+def clock_events(time, lines, edge):
+    """Offsets from the rising clock edge of every mid-supply crossing of the phase `lines` in the last
+    whole cycle of a segment whose first rising edge is at `edge`. Crossings within SOURCE_EDGE_SHADOW
+    after either source edge are left out."""
+    cycles = int(np.floor((time[-1] - edge) / PERIOD - RESTART_PHASE + 1e-6))
+    if cycles < 0:
+        raise SimulationError("the segment holds no whole clock cycle to time its events on")
+    start = edge + cycles * PERIOD
+    window = (time >= start - 0.05 * PERIOD) & (time <= start + RESTART_PHASE * PERIOD)
+    found = []
+    for line in lines:
+        low, high = line[window].min(), line[window].max()
+        if high - low < 0.5 * high:
+            raise SimulationError("a phase line does not switch within the last cycle of the segment")
+        for rising in (True, False):
+            found += list(crossings(time[window], line[window], (low + high) / 2, rising) - start)
+    offsets = np.sort(np.array(found))
+    shadow = (((offsets % (PERIOD / 2)) < SOURCE_EDGE_SHADOW) & (offsets > -1e-9))
+    return offsets[~shadow]
+
+
+def breakpoint_source(offsets, edge, stop, leads=BREAK_LEADS):
+    """A source on its own node whose PWL corners put solver breakpoints `leads` ahead of each clock
+    event, in every cycle of a run whose first rising edge is at `edge`."""
+    instants = sorted({round(edge + k * PERIOD + offset - lead, 12)
+                       for k in range(-1, int(stop / PERIOD) + 2) for offset in offsets for lead in leads})
+    instants = [t for t in instants if 1e-9 < t < stop - 1e-9]
+    kept = []
+    for t in instants:
+        if not kept or t - kept[-1] > 0.5e-9:
+            kept.append(t)
+    corners = " ".join(f"{t:.9e} {k % 2}m" for k, t in enumerate(kept))
+    return "\n".join(["* SOLVER BREAKPOINTS", f"Vbreaks breaks 0 PWL(0 0 {corners})", "Rbreaks breaks 0 1meg", ""])
+
+
+def pacer_source(pairs):
+    """A behavioural source copying each node difference onto its own capacitor, which loads nothing."""
+    if not pairs:
+        return ""
+    lines = ["* SOLVER PACERS"]
+    for number, (plus, minus) in enumerate(pairs):
+        lines += [f"Bpace{number} pace{number} 0 V = v({plus}) - v({minus})", f"Cpace{number} pace{number} 0 {PACER_FARADS:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def _check_drift(name, number, used, found):
+    if len(used) != len(found) or np.max(np.abs(np.asarray(used) - found)) > EVENT_DRIFT:
+        raise SimulationError(f"{name}: the clock events of segment {number} moved away from their breakpoints "
+                              f"({np.round(np.asarray(used) * 1e9, 1)} ns, now {np.round(found * 1e9, 1)} ns)")
+
+
 def _control(stop, vectors, data, state):
     listed = " ".join(vectors)
     return "\n".join([".control", "set wr_singlescale", f"save {listed}", f"tran 20n {stop:.9e} 0 50n",
-                      f"wrdata {data} {listed}", f"wrnodev {state}", ".endc", ".end", ""])
+                      "rusage totiter accept rejected trantime", f"wrdata {data} {listed}", f"wrnodev {state}",
+                      ".endc", ".end", ""])
 
 
 def _read_state(path):
@@ -171,6 +272,58 @@ def at_times(time, value, times):
     if times[0] < time[0] or times[-1] > time[-1]:
         raise SimulationError("a sampling instant lies outside the simulated time")
     return np.interp(times, time, value)
+
+
+# DECISIONS AND SWING
+
+def decision_errors(time, bit, difference, clock, first_edge, vdd, read_phase=0.25):
+    """Cycles in which the BIT read by the bench disagrees with the sign of the comparator input.
+
+    Each decision is taken where the comparator clock rises through mid-supply, and `difference` (the
+    summer outputs, CP - CN) is read there. BIT is read `read_phase` of a period after the next rising
+    clock edge, as the density count reads it, so a latch that flips anywhere between the decision and
+    that instant is counted. Returns the count, the number of decisions and the smallest input."""
+    arrays = [np.asarray(trace, dtype=float) for trace in (time, bit, difference, clock)]
+    if len({len(trace) for trace in arrays}) != 1 or len(arrays[0]) < 2:
+        raise SimulationError("the decision traces are missing or of different lengths")
+    if not all(np.all(np.isfinite(trace)) for trace in arrays):
+        raise SimulationError("a decision trace holds values that are not finite")
+    time, bit, difference, clock = arrays
+    fired = crossings(time, clock, vdd / 2)
+    fired = fired[fired > first_edge]
+    cycle = np.floor((fired - first_edge) / PERIOD).astype(int)
+    reads = first_edge + (cycle + 1 + read_phase) * PERIOD
+    fired, cycle, reads = fired[reads <= time[-1]], cycle[reads <= time[-1]], reads[reads <= time[-1]]
+    if len(fired) == 0:
+        raise SimulationError("the comparator clock never rises")
+    expected = np.arange(cycle[0], cycle[-1] + 1)
+    if len(cycle) != len(expected) or np.any(cycle != expected):
+        raise SimulationError("the comparator clock does not rise exactly once in every cycle")
+    inputs = np.interp(fired, time, difference)
+    levels = np.interp(reads, time, bit)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise SimulationError("BIT is between logic levels at a reading instant")
+    wrong = (levels > vdd / 2) != (inputs > 0)
+    return int(np.sum(wrong)), len(inputs), float(np.min(np.abs(inputs)))
+
+
+def settled_swing(time, x1p, x1n, x2p, x2n, first_edge, cycles, start=0, before=5e-9):
+    """Integrator outputs held at the end of each phase, `before` the clock source edge that ends it, over
+    cycles start to start + cycles. Returns the highest and lowest single output and, for x1 and x2,
+    the largest differential magnitude and the common-mode extremes."""
+    edges = first_edge + (start + np.arange(cycles)) * PERIOD
+    instants = np.sort(np.concatenate([edges + PERIOD / 2 - before, edges + PERIOD - before]))
+    held = [at_times(time, np.asarray(trace, dtype=float), instants) for trace in (x1p, x1n, x2p, x2n)]
+    if not all(np.all(np.isfinite(trace)) for trace in held):
+        raise SimulationError("an integrator output holds values that are not finite")
+    outputs = np.vstack(held)
+    swing = {"settled_max_v": outputs.max(), "settled_min_v": outputs.min()}
+    for stage, (plus, minus) in (("x1", held[:2]), ("x2", held[2:])):
+        common = (plus + minus) / 2
+        swing[f"{stage}_diff_max_v"] = np.abs(plus - minus).max()
+        swing[f"{stage}_cm_max_v"] = common.max()
+        swing[f"{stage}_cm_min_v"] = common.min()
+    return {key: float(value) for key, value in swing.items()}
 
 
 def code_bits(code):
