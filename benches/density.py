@@ -27,9 +27,19 @@ def modulator_circuit(header, netlist, vin_fs, code, options, clock_delay, resta
     ])
 
 
+def lost_decisions(time, values, vdd):
+    """Decisions of one segment that BIT does not follow; the segment then runs again more tightly."""
+    bit, cp, cn, p1ab = values[0], values[5], values[6], values[7]
+    try:
+        return sim.decision_errors(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd)[0]
+    except sim.SimulationError:
+        return 0
+
+
 def main():
     header, netlist, folder = sim.environment()
     vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     # TRIM CODE AT 27 C AND 1.2 V
     found = offset.readings([(27, 1.2, 15), (27, 1.2, 16)], name="offset_27C")
@@ -47,9 +57,8 @@ def main():
     time, (bit, x1p, x1n, x2p, x2n, cp, cn, p1ab) = sim.transient(
         lambda options, delay, restart: modulator_circuit(header, netlist, vin_fs, code, options, delay, restart),
         folder, "modulator", stop, vectors, FIRST_EDGE, settled=RAMP, minutes=45, events=sim.PHASE_LINES,
-        pacers=sim.DECISION_PACERS)
+        pacers=sim.DECISION_PACERS, check=lambda time, values: lost_decisions(time, values, vdd))
     start = FIRST_EDGE
-    vdd = float(os.environ["SIGNOFF_VDD"])
     instants = start + (np.arange(START + LENGTH) + 0.25) * sim.PERIOD
     levels = sim.at_times(time, bit, instants)
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):

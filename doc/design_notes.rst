@@ -137,6 +137,55 @@ Simulation time
    (56) and the comparator (39) are over their budgets. The offset readings run without the tighter chgtol, since it nearly doubled
    their time and moved the offset at tt by less than 1 uV (0.1262 against 0.1255 mV).
 
+Run time of the density run (open)
+   A density run must take at most 10 minutes on one thread with no decision lost to the solver.
+   It does not yet: on the circuit of commit bd0f6ef (289 MOS devices with the ladder trim DAC and
+   the extracted sampler and integrator 1) a run took 19 to 25 minutes (`signoff sim`, one
+   thread, with the machine loaded to between 3 and 7 by other runs), about 2.2 times faster than
+   the old scheme with no decision lost at tt (0.3), ss_cold (-0.6) and ff_hot (0.6).
+
+   Profile of one 8-cycle segment of the release 0.1 circuit at chgtol = 1e-17 C: 951 accepted and
+   358 rejected points a cycle at tt (954 and 375 at ss_cold), 4342 Newton iterations a cycle, 50 s
+   at tt and 42 s at ss_cold. 400 of the accepted points fall from 5 ns before to 60 ns after the
+   rising clock edge (median step 44 ps), 217 in the 25 ns around the falling edge (19 ps) and
+   228 in the 80 ns after it. The quiet phases take about 100, held by the 50 ns step limit.
+   Device evaluation is 91% of the run time.
+
+   Each try, as iterations a cycle and wrong decisions among those checked (8-cycle segments at tt
+   unless noted):
+
+   - chgtol 1e-17: 4342, 0 of 15. 1e-16: 3449, 0 of 15. 1e-15: 2760, 0 of 15.
+   - default chgtol with a 50 ns step limit: 1827, 3 of 15; with 200 ns: 1800, 3 of 15; with 5 ns:
+     3278, 1 of 15; with 2 ns: 5605, 0 of 15; with 0.5 ns: 17633, 0 of 15.
+   - trtol = 1 flipped a latch in the first cycle. itl4 had no effect at any value.
+   - ideal phase sources in place of the clock generator (a diagnostic only): 1453, 0 of 22.
+   - breakpoints ahead of the measured clock events at default chgtol: 1888, 0 of 7 (1 of 7
+     without them). Kept.
+   - breakpoints with chgtol 1e-13: 1203, 2 of 7. With trap: 1340, 2 of 7. With backward Euler:
+     4575, 0 of 7. With a looser vntol and abstol: 1787, 5% faster, not kept.
+   - trtol 14: 13% fewer iterations, but flips at 12 to 30 mV inputs, rejected.
+   - a clock generator with a faster P1 rise and 2 ns P2D lag: 3% fewer iterations, reverted.
+   - full runs with breakpoints and the old comparator: 840, 1009 and 780 s at tt, ss_cold and
+     ff_hot, with 8, 0 and 1 wrong decisions of 288, all at inputs of 1.8 mV or less (see the
+     comparator notes).
+
+   The whole-circuit benches now run their first segment (the ramp and two cycles) at
+   chgtol 1e-17, measure there when P1A, P1, P2 and P2D cross mid-supply, and run every later
+   segment at the default chgtol with solver breakpoints 8 and 3 ns ahead of each event. A run
+   stops with an error if the events drift by more than 2 ns. What keeps the run over 10 minutes is
+   about 1950 iterations a cycle at 1.2 to 1.6 ms each over 289 cycles, plus 100 to 280 s of offset
+   readings. Every try that cut the iterations further (a looser trtol or chgtol) brought the
+   flips back. The remaining levers are the device count (289 against the 200 planned, of which
+   the trim DAC's tree is 62) and reading one trim code instead of two in the density bench.
+
+StrongARM decision reversed inside one step
+   At the default chgtol a StrongARM decision flipped inside one 190 ps step. The truncation test
+   weighs each node against its own charge, so a difference of millivolts between two outputs
+   that fall by a volt together is never checked. The whole-circuit decks add a behavioural copy
+   of out_n - out_p on its own 100 pF capacitor, which loads nothing in the circuit and makes the
+   test watch the difference. Runs of the same segment with it alone, or at chgtol 1e-17, decided
+   -1.36 mV where the default decided wrong. It costs about 7% more iterations.
+
 Offset reading biased by the OTA's finite gain
    With a DAC bit that alternated every cycle from x1 = 0, x1 swung between 0 and +0.2 V, so the
    virtual ground sat at 0.1 V over the OTA gain on average, an error of about 60 uV at the input.
@@ -197,6 +246,15 @@ P1 lag too long at ss_cold
 Comparator clock ahead of the summer switches
    P1AB rose before P1UB and P1U had switched. Wider P1U and P1UB drivers and a narrower P1AB
    driver fixed the order. The margin is one gate (0.13 to 0.38 ns in hand runs).
+
+Decisions of up to 1.8 mV the wrong way
+   With breakpoints, full density runs still lost 8 of 288 decisions at tt and 1 at ff_hot, every
+   one at under 1.8 mV, and the same at chgtol 1e-17, so the circuit did it. The SR latch's gates
+   sat on the StrongARM outputs, so their load depended on the stored state. Two minimum
+   inverters now buffer the outputs and the SR latch is a NOR latch on the buffered outputs (39 to
+   43 MOS). The 0.29 mV case that failed was then decided right. A single transparent capture
+   latch, tried to save eight devices, passed a StrongARM flip during P2 through to D, so the
+   master-slave capture stays.
 
 Capture flip-flop stuck
    The first flip-flop had gate and source swapped in its transmission gates and clocked inverters

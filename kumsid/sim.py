@@ -84,7 +84,7 @@ def run(deck_text, folder, name, minutes=30, fallback=()):
 
 
 def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, minutes=45, segment=SEGMENT,
-              tries=None, events=(), lead_in=LEAD_IN, pacers=()):
+              tries=None, events=(), lead_in=LEAD_IN, pacers=(), check=None):
     """A long transient of the whole circuit, run in segments of `segment` clock cycles.
 
     With the OSDI models a 'timestep too small' stop leaves NaN in the solution, and every smaller step
@@ -98,7 +98,10 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
     segment, `lead_in` cycles after `settled`, runs at the tight options and measures them; every
     later segment runs at the default tolerance with breakpoints ahead of each event. Without
     `events` every segment runs at the tight options. Each pair of nodes in `pacers` gets a pacer
-    (pacer_source). Returns the time and the vectors, joined."""
+    (pacer_source). `check(time, vectors)`, given the absolute time and the saved vectors of a segment
+    that ran at the default tolerance, counts the decisions in it that the solver may have lost; a
+    segment with any runs again from its start at the tight options, and what it then gives is kept.
+    Returns the time and the vectors, joined."""
     folder = Path(folder).resolve()
     saved = list(vectors) + [vector for vector in events if vector not in vectors]
     instants = [first_edge + (k + RESTART_PHASE) * PERIOD for k in range(int((stop - first_edge) / PERIOD) + 1)]
@@ -110,8 +113,10 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
     for number, end in enumerate(ends):
         choices = OPTIONS if offsets is not None else FIRST_OPTIONS
         count = tries or 2 * len(choices)
-        for attempt in range(count):
-            label = f"{name}_{number}_{attempt}" if number or attempt else name
+        attempt, rerun = -1, ""
+        while attempt < count - 1:
+            attempt += 1
+            label = f"{name}_{number}_{attempt}{rerun}" if number or attempt or rerun else name
             options = choices[attempt % len(choices)]
             if held is None:
                 circuit = make_circuit(options, first_edge, False) + pacer_source(pacers)
@@ -128,7 +133,16 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
             log = _run_once(text, folder, label, minutes, stops=True)
             time, values = read_columns(folder / f"{label}.txt", len(saved))
             if time[-1] >= end - begin - 1e-12:
-                break
+                if check is None or choices is FIRST_OPTIONS:
+                    break
+                lost = check(time + begin, values)
+                if not lost:
+                    break
+                # The message must not repeat ngspice's words, which signoff reads as a failed run.
+                print(f"{name}: segment {number} lost {lost} decisions at the default tolerance, so it runs "
+                      f"again from {begin:.4e} s with '{FIRST_OPTIONS[0]}'", file=sys.stderr)
+                choices, attempt, count, rerun = FIRST_OPTIONS, -1, tries or 2 * len(FIRST_OPTIONS), "_tight"
+                continue
             if not STOP.search(log):
                 raise SimulationError(f"{label}: the transient ended at {time[-1] + begin:.4e} s without a reason")
             # The message must not repeat ngspice's words, which signoff reads as a failed run.

@@ -222,6 +222,26 @@ def test_segments_after_the_first_run_fast_with_breakpoints_and_pacers(tmp_path,
     assert time[-1] == pytest.approx(stop) and np.all(np.diff(time) > 0)
 
 
+def test_a_segment_that_lost_a_decision_runs_again_at_the_tight_options(tmp_path, monkeypatch, capsys):
+    fake = PhaseSpice()
+    monkeypatch.setattr(sim, "_run_once", fake)
+    checked = []
+
+    def check(time, values):
+        checked.append(time[0])
+        return 1 if len(checked) == 1 else 0
+
+    stop = FIRST_EDGE + 20 * sim.PERIOD
+    time, _ = sim.transient(restartable, tmp_path, "run", stop, ["v(a)"], FIRST_EDGE, settled=2e-6,
+                            events=["v(p2)", "v(p2d)"], check=check)
+    # the second segment runs fast, loses a decision and runs again tightly; later ones run fast
+    assert sim.OPTIONS[0] in fake.decks[1] and sim.FIRST_OPTIONS[0] in fake.decks[2]
+    assert all(sim.OPTIONS[0] in deck for deck in fake.decks[3:])
+    assert len(fake.decks) == len(checked) + 2
+    assert "lost 1 decisions" in capsys.readouterr().err
+    assert time[-1] == pytest.approx(stop)
+
+
 def test_clock_events_that_move_stop_the_run(tmp_path, monkeypatch):
     fake = PhaseSpice()
     monkeypatch.setattr(sim, "_run_once", fake)
