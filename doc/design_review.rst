@@ -54,9 +54,9 @@ Plan review
      - The CPU time of the density run did not close.
      - serious
      - At most 200 MOS devices, gear at reltol 1e-3, the full deck timed over 20 cycles.
-     - The timings are in the design notes. The whole circuit has 237 MOS devices against the 200
-       planned, and a density run took 21 to 28 minutes in CI (chgtol = 1e-17 C, eight runs at a
-       time), over the 12 aimed at. CI's wall time is in the README.
+     - The timings are in the design notes. The whole circuit has 289 MOS devices against the 200
+       planned (the trim DAC's switch tree is 62 of them), and a density run takes 17 to 25
+       minutes, over the 12 aimed at. CI's wall time is in the README.
    * - DR7
      - 1024 samples of exactly 1 kHz hold only 256 distinct phases.
      - minor
@@ -209,5 +209,9 @@ V10 to V12 are rules of the model and are covered with it.
    * - V9
      - CI took 87 of its 120 minutes, most of it in density runs of 21 to 28 minutes.
      - serious
-     - See the design notes on run time.
-     - The density bench's decision_errors row at every corner and input, and CI's recorded time.
+     - Breakpoints ahead of the measured clock events at the default chgtol, a pacer on the
+       StrongARM's output difference, buffered StrongARM outputs, and a tight rerun of any segment
+       that loses a decision. A density run takes 17 to 25 minutes, not the 10 aimed at (design
+       notes).
+     - Row density_decisions at every corner and input, and CI's recorded time in the README. The
+       10-minute target is not met.

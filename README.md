@@ -39,9 +39,9 @@ to about 700 Hz.
 | integrator 1 with OTA 1 | circuits/integrator1.spice, circuits/ota1.spice | 27 + 17 | layout/integrator1.tcl |
 | integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 9 + 17 | |
 | summer | circuits/summer.spice | 17 | |
-| comparator | circuits/comparator.spice | COMPARATOR_COUNT | |
+| comparator | circuits/comparator.spice | 43 | |
 | trim DAC and reference divider | circuits/trim_dac.spice | 76 | |
-| clock generator | circuits/clockgen.spice | CLOCKGEN_COUNT | |
+| clock generator | circuits/clockgen.spice | 56 | |
 | bias | circuits/bias.spice | 9 | |
 | top, with the BIT driver | circuits/kumsid.spice | 4 | |
 
@@ -69,46 +69,46 @@ a CK pin, which its devices no longer use since the recharge switch moved to CKB
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), no mismatch unless a row says so,
-and was printed by the clean-clone CI run of this release (`.ci/run` at commit c65e9a4, 2026-12-23,
-verdict SIGNOFF OPEN), which runs every row at every corner it names. CI leaves the full table in
-build/signoff/kumsid/spec/table.md.
+No figure here comes from a model. The sampler and integrator 1 are their extracted layouts in
+every bench that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic.
+Every other block is its schematic with estimated wire loads. No mismatch was simulated unless a
+row says so. The figures come from the clean-clone CI run of commit ad89856 (2026-12-23), which had
+not finished every row when this was written, and from the runs that each row names.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| density error, whole modulator, worst of 5 inputs | at most 1% of full scale | 0.13% | 0.13% | 0.14% | density |
-| sampler SFDR | at least 80 dB | 99.7 dB | 102.2 dB | 95.2 dB | sampler |
-| OTA 1 DC gain | at least 60 dB | 64.4 dB | 64.6 dB | 63.3 dB | ota1 |
-| OTA 1 phase margin, worse phase | at least 60 degrees | 71.9 | 73.2 | 70.5 | ota1 |
-| OTA 1 common-mode phase margin | at least 45 degrees | 85.6 | 85.9 | 85.5 | ota1 |
-| OTA 2 phase margin, worse phase | at least 60 degrees | 78.0 | 79.0 | 76.7 | ota2 |
-| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 82.9 | ota2 |
-| start-up to 0.55 V +-20 mV | at most 32 cycles | 15 | 4 | 18 | startup |
-| power, supply, references and IBIAS pin | at most 18 uW (12 uW stretch) | 7.54 uW | | | power |
-| untrimmed offset, integrator 1, worst of 16 seeds and 5 conditions | at most 12 mV | 0.82 mV (12 seeds ran) | 1.33 mV | 1.27 mV (7 seeds ran) | trim |
-| trim step, largest of the 31 between adjacent codes | at most 0.8 mV | 0.794 mV | 0.792 mV | 0.799 mV | trim_steps |
-| trim step, smallest | at least 0 | 0.790 mV | 0.784 mV | 0.795 mV | trim_steps |
-| trim span from the middle, smaller end | at least 12 mV | 12.26 mV | 12.20 mV | 12.34 mV | trim_steps |
-| comparator, 10 uV to decision | at most 20 ns | 1.27 ns | 2.31 ns | 0.89 ns | comparator |
-| clock gap, P1A falling to P2 rising | at least 30 ns | 53.2 ns | 73.5 ns | 43.2 ns | clockgen |
-| clock non-overlap | at least 1 ns | 2.45 ns | 3.73 ns | 1.86 ns | clockgen |
-| input leak into the test-mode offset | at most 0.1 mV | 0.0043 mV | 0.0003 mV | 0.0028 mV | testmode |
-| test-mode against normal-mode offset | at most 0.1 mV | 0.0004 mV | 0.0006 mV | 0.0269 mV | testmode |
+| density error, worst of 5 inputs | at most 1% of full scale | 0.16% | 1.37% at -0.3 (see below); 0.14% at -0.6, 0.07% at 0 | not finished | CI of ad89856 |
+| decisions lost to the solver, density runs | 0 | 0 of 288 at each input | 1 at -0.3, 0 at -0.6 and 0 | not finished | CI of ad89856 |
+| settled integrator outputs, density runs | within 0.35 to 0.75 V | 0.378 to 0.711 V | 0.404 to 0.697 V | 0.404 to 0.671 V at 0.6 | CI of ad89856; ff_hot from `signoff sim` at 0.6 on bd0f6ef |
+| sampler SFDR | at least 80 dB | 101.7 dB | 85.6 dB | 110.6 dB | CI of ad89856 |
+| largest voltage across two terminals of a sampler device | at most 1.6 V | 1.460 V | 1.490 V | 1.424 V | CI of ad89856 |
+| OTA 1 DC gain | at least 60 dB | 64.4 dB | 64.7 dB | 63.3 dB | CI of ad89856 |
+| OTA 1 phase margin, worse phase | at least 60 degrees | 71.9 | 73.2 | 70.5 | CI of ad89856 |
+| OTA 1 common-mode phase margin | at least 45 degrees | 84.7 | 84.7 | 84.6 | CI of ad89856 |
+| OTA 2 phase margin, worse phase | at least 60 degrees | 78.0 | 79.0 | 76.7 | CI of ad89856 |
+| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 82.9 | CI of ad89856 |
+| untrimmed offset, worst of 16 seeds and 5 conditions | at most 12 mV | | | 1.61 mV | `signoff sim ... trim --corner ff_hot --samples 16` |
+| trim step, largest of the 31 | at most 0.8 mV | | | 0.797 mV | the same run |
+| trim step, smallest | at least 0 | | | 0.781 mV | the same run |
+| trim span from the middle, smaller end | at least 12 mV | | | 12.16 mV | the same run |
+| integrator 1 a1 error, extracted | at most 0.5% | 0.160% | 0.151% | 0.191% | `signoff run signoff/integrator1.toml` |
 
-The density error is 0.01 to 0.14% of full scale over the five inputs and three corners, with the
-trim code that the bench picks from integrator 1's offset at 27 C and 1.2 V (code 15 at each corner).
-function_tt is met. An earlier CI run the same day missed the density row at ss_cold (1.36% and
-1.69% at -0.3 and -0.6); the cause was the solver flipping the comparator's latches inside single
-time steps, and the whole-circuit decks now run with chgtol = 1e-17 C (doc/design_notes.rst).
+The untrimmed offsets over 16 seeds at ff_hot run from 0.05 to 1.61 mV. With no mismatch the trim
+bench gives 0.12, 0.14 and 0.14 mV at tt, ss_cold and ff_hot, steps of 0.789 to 0.800 mV and spans
+of 12.10 to 12.22 mV (`signoff sim`, samples 0). Both drawn blocks sign off with SIGNOFF PASS (DRC,
+LVS, their rows on the extraction, and the planted Ci1 wiring fault caught by LVS).
 
-The offset readings of 4 of the 16 mismatch seeds at tt and 9 at ff_hot stopped in or just after
-their DC operating point, so the untrimmed offset row stands on the pending list with the worst
-value of the seeds that ran. The SNDR row, the model agreement, the trimmed offset and the trim
-logic wait for the model and the logic of release 0.3, and stand on the pending list with the drawn
-core.
+The density run at ss_cold and -0.3 lost one decision to the solver in that CI run and read an
+error of 1.37% of full scale. The whole-circuit benches now run any segment whose decisions BIT
+does not follow again at the tight step control (commit ad8ab1b, doc/design_notes.rst). That
+change came after the CI run, and a run of that one case with it had not finished when this was
+written.
 
-That CI run took 87 minutes on 8 cores (5260 s in the specification rows), most of it in the 15
-density runs (21 to 28 minutes each, eight at a time) and the 48 trim runs.
+A density run takes 17 to 25 minutes on one thread (CI of ad89856, eight runs at a time), against
+the 10 minutes aimed at, although 2.2 times faster than release 0.1's scheme on the same circuit.
+The circuit has 289 MOS devices against the 200 planned. The CI run's wall time is not recorded
+yet; from the run times of its parts it takes about 75 minutes on 8 cores, over the 45 minutes
+aimed at and inside CI's 120.
 
 ## Set-up and use
 
