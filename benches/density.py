@@ -28,7 +28,9 @@ def modulator_circuit(header, netlist, vin_fs, code, options, clock_delay, resta
 
 
 def lost_decisions(time, values, vdd):
-    """Decisions of one segment that BIT does not follow; the segment then runs again more tightly."""
+    """Decisions of one segment that BIT does not follow; the segment then runs again more tightly.
+
+    A record too short to time its decisions counts none here, and the whole record is counted later."""
     bit, cp, cn, p1ab = values[0], values[5], values[6], values[7]
     try:
         return sim.decision_errors(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd)[0]

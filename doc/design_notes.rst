@@ -178,6 +178,15 @@ Run time of the density run (open)
    flips back. The remaining levers are the device count (289 against the 200 planned, of which
    the trim DAC's tree is 62) and reading one trim code instead of two in the density bench.
 
+Decision lost at a segment restart
+   In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale
+   read 1.37% of full scale, with one decision lost: the comparator decided -50.6 mV in the last
+   cycle of a segment, and BIT read the other way in the next, so the capture latch flipped at or
+   just after the restart. Each segment of a whole-circuit run is now checked, with the last period
+   of the segment before, for decisions that BIT does not follow, and a segment that loses one runs
+   again at chgtol 1e-17. Applied to that run's saved waveforms, the check flags exactly the
+   segment after that restart. No full run with the rerun had finished when this was written.
+
 StrongARM decision reversed inside one step
    At the default chgtol a StrongARM decision flipped inside one 190 ps step. The truncation test
    weighs each node against its own charge, so a difference of millivolts between two outputs

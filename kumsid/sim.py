@@ -98,9 +98,10 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
     segment, `lead_in` cycles after `settled`, runs at the tight options and measures them; every
     later segment runs at the default tolerance with breakpoints ahead of each event. Without
     `events` every segment runs at the tight options. Each pair of nodes in `pacers` gets a pacer
-    (pacer_source). `check(time, vectors)`, given the absolute time and the saved vectors of a segment
-    that ran at the default tolerance, counts the decisions in it that the solver may have lost; a
-    segment with any runs again from its start at the tight options, and what it then gives is kept.
+    (pacer_source). `check(time, vectors)`, given the absolute time and the returned vectors of a
+    segment that ran at the default tolerance, with the last period of the segment before, counts
+    the decisions there that the solver may have lost; a segment with any runs again from its start
+    at the tight options, and what it then gives is kept.
     Returns the time and the vectors, joined."""
     folder = Path(folder).resolve()
     saved = list(vectors) + [vector for vector in events if vector not in vectors]
@@ -135,7 +136,15 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
             if time[-1] >= end - begin - 1e-12:
                 if check is None or choices is FIRST_OPTIONS:
                     break
-                lost = check(time + begin, values)
+                # The decision of the last cycle before a restart is read in this segment, so the
+                # check takes the last period of the segment before as well: a latch flipped by
+                # the restart was seen there (ss_cold, -0.3 of full scale, -51 mV at the comparator).
+                record, now = list(values[:len(vectors)]), time + begin
+                if times:
+                    tail = times[-1] >= times[-1][-1] - 1.2 * PERIOD
+                    now = np.concatenate([times[-1][tail], now])
+                    record = [np.concatenate([piece[tail], vector]) for piece, vector in zip(columns[-1], record)]
+                lost = check(now, record)
                 if not lost:
                     break
                 # The message must not repeat ngspice's words, which signoff reads as a failed run.

@@ -98,10 +98,12 @@ bench gives 0.12, 0.14 and 0.14 mV at tt, ss_cold and ff_hot, steps of 0.789 to 
 of 12.10 to 12.22 mV (`signoff sim`, samples 0). Both drawn blocks sign off with SIGNOFF PASS (DRC,
 LVS, their rows on the extraction, and the planted Ci1 wiring fault caught by LVS).
 
-The density run at ss_cold and -0.3 lost one decision to the solver in that CI run and read an
-error of 1.37% of full scale. The whole-circuit benches now run any segment whose decisions BIT
-does not follow again at the tight step control (commit ad8ab1b, doc/design_notes.rst). That
-change came after the CI run, and a run of that one case with it had not finished when this was
+The density run at ss_cold and -0.3 lost one decision in that CI run and read an error of 1.37% of
+full scale. The comparator decided -50.6 mV in the last cycle of a segment, and BIT read the other
+way in the next one, so the latch flipped at the restart. The whole-circuit benches now check each
+segment's decisions, the last one before its restart included, and run a segment that loses one
+again at the tight step control (doc/design_notes.rst). The check finds that segment in the CI
+run's saved waveforms, but a run of that case with the rerun had not finished when this was
 written.
 
 A density run takes 17 to 25 minutes on one thread (CI of ad89856, eight runs at a time), against
