@@ -44,7 +44,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # TRIM CODE AT 27 C AND 1.2 V
-    found = offset.readings([(27, 1.2, 15), (27, 1.2, 16)], name="offset_27C")
+    # Read with bench phases, as the trim bench reads, in a quarter of the time that the clock
+    # generator takes; its timing moves the offset by 0.1 to 0.2 mV, a quarter of a trim step at most.
+    found = offset.readings([(27, 1.2, 15), (27, 1.2, 16)], name="offset_27C", clocks=False, pattern=2,
+                            options=offset.BENCH_OPTIONS)
     low, high = found[(27, 1.2, 15)], found[(27, 1.2, 16)]
     untrimmed, step = (low + high) / 2, high - low
     code = trim.nearest_code(untrimmed, step)

@@ -14,15 +14,14 @@ SWEEP = [(27, 1.2, code, "probe") for code in offset.sweep_order()]
 MIDDLE = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
 POINTS = [*SWEEP, (27, 1.2, 0), (27, 1.2, 31), *MIDDLE,
           (27, 1.08, 16), (27, 1.32, 16), (0, 1.2, 16), (85, 1.2, 16)]
-# reltol 1e-3 moved an untrimmed offset by under 10 uV against 1e-4 and ran 1.6 times faster
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
 CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 and not label]
 
 
 def main():
     # The clock generator is replaced by bench phases here, which runs three times faster; its own
     # timing moves an offset by about 0.1 mV, which the density bench's readings keep.
-    found = offset.readings(POINTS, name="trim", probes=["v(xtrim.vt)"], clocks=False, pattern=2, options=OPTIONS)
+    found = offset.readings(POINTS, name="trim", probes=["v(xtrim.vt)"], clocks=False, pattern=2,
+                            options=offset.BENCH_OPTIONS)
 
     # UNTRIMMED OFFSET
     # Codes 15 and 16 trim by equal and opposite half steps. The step is a ratio of capacitors and of

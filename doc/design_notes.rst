@@ -17,6 +17,17 @@ Transient stopped with "timestep too small"
    evaluation. Changes to options (abstol, rshunt, step limit, backward Euler, reltol) only moved the
    stops: at tt, 13 first attempts stopped after 1 to 140 cycles.
 
+   The stops hang on the exact step history. In the trim bench of the clean-clone CI run of commit
+   ad89856, 5 of the 15 runs at tt stopped once and were run again whole at reltol 1e-4, about 1.6
+   times slower. In a later trim run of seed 2 at tt, the 0 C transient stopped at 65.04 us, 5 ns
+   after P1S rose, with no node out of the ordinary in the last saved point, and its run again at
+   reltol 1e-4 stopped at 155 us. That transient, run alone, stopped at the same instant, and ran
+   through at reltol 9e-4. The first try after a stop is now the run's own options with reltol 10%
+   tighter, at about the same speed (pytest cases in tests/test_trim.py). The reference pins now
+   carry 1 pF of pad and wiring in every whole-circuit bench, as the inputs do: the 27 C transient
+   of seed 1, which had stopped at 147.07 us in the CI run, ran through with it, but seed 2 then
+   stopped as above, so the capacitance is no cure.
+
    Three circuit faults that made stops more frequent were fixed on the way: comparator latch and
    stack nodes without wiring capacitance were pushed 0.1 V past the rails, the first clock generator
    held P2 off through a slow ramp into a NAND whose stack nodes were pumped above VDD, and the
@@ -94,6 +105,16 @@ Start-up drift in the offset readings
    0.906 mV. The first reading now waits 20 cycles, and the readings of codes 15 and 16 that scale
    the trim steps come last, read twice in the order 15, 16, 16, 15.
 
+   Not fixed: a reading 20 cycles after the ramp still carries part of that tail. One transient at
+   tt with code 16 held (bench phases, +1, -1 pattern, no mismatch) read 0.3285 mV from cycle 20,
+   0.2910 from cycle 24 and 0.2725 from cycle 32, the change falling by about 0.6 every two cycles
+   towards about 0.268 mV. It follows the common mode of x1, which the switched-capacitor CMFB
+   pulls in by 0.8 a cycle (x1p + x1n rose from 0.59 to 1.087 V over the first 20 cycles). So the
+   untrimmed offsets read at the other supplies and temperatures stand about 0.06 mV above the
+   settled value; the trim steps, read after cycle 52 and by difference, do not carry it. Reading
+   from cycle 14 instead of 20 would add 0.1 to 0.3 mV (CI trim runs of ad89856, seeds 1, 2, 10
+   and 11 at tt), so the settle was not shortened.
+
 Supply steps inside one transient
    A first version stepped the supply between readings within one transient to save the ramp and
    settle of each. The readings after a step were off by +0.9 mV (step to 1.32 V) and -1.0 mV (step
@@ -112,6 +133,25 @@ Run time of the trim bench
    +1, -1 DAC pattern over six cycles. The bench phases move an offset by about 0.1 mV against the
    clock generator, so the density and test-mode benches keep the clock generator. A trim run now
    takes about 5 minutes on one thread.
+
+   A 50 ns step limit in place of 20 ns moved an offset read after 32 cycles at tt by 1 uV and ran
+   20% faster (100 ns: 4 uV). With it, and with the cheaper try after a stop, two seeds at tt took
+   2.7 minutes each, two at a time (`signoff sim ... trim --corner tt --samples 2`), against about
+   5 minutes before and up to 12 in CI where a run stopped. Their steps and untrimmed offsets
+   moved by at most 4 and 11 uV against the CI run of ad89856.
+
+   Windows of an eighth and of half a cycle for the 32 probes of the tree's output were tried to
+   shorten the sweep. With eighths, a code set at a phase edge read up to 10 mV short of its tap
+   450 ns later. With halves, one code read in P1 and the next in P2, and the steps alternated by
+   1.1% of a step (0.7968, 0.7798, 0.7921, 0.7848 mV for seed 1 at tt), the levels read in P2
+   standing about 70 uV above those read in P1. The sweep keeps one code a cycle, read at the end
+   of P2.
+
+   The test-mode bench reads its three offsets (normal, test mode, test mode with the pins
+   driven) with the +1, -1 DAC pattern at reltol 1e-3, keeping the clock generator that gates the
+   phases in test mode: 2 minutes at tt against about 8. Its figures are differences of readings
+   taken alike: test_shift_mv read 0.030 mV and input_leak_mv 0 at tt (`signoff sim ... testmode
+   --corner tt`), against 0.010 mV for the shift with the 4-cycle pattern at reltol 1e-4.
 
 First trim code read before the drift settled
    In the CI run of 2026-12-23 the trim sweep at ff_hot read code 0, the first code held, as
@@ -177,6 +217,36 @@ Run time of the density run (open)
    readings. Every try that cut the iterations further (a looser trtol or chgtol) brought the
    flips back. The remaining levers are the device count (289 against the 200 planned, of which
    the trim DAC's tree is 62) and reading one trim code instead of two in the density bench.
+
+   Tries of 2026-12-24, on the circuit of commit e5c37b8 at tt and 0.3 of full scale, one thread:
+
+   - The run as it stood: 18.9 minutes (`signoff sim ... density --corner tt --at vin_fs=0.3`,
+     five other runs on the machine), 0 of 288 decisions lost. The offset readings that choose the
+     trim code took 2.7 minutes of it (44 cycles with the clock generator at reltol 1e-4), each
+     8-cycle segment about 26 s.
+   - perf on one segment: PSP 103 evaluation 53% of the time and the power, logarithm and
+     exponential it calls 14% more; ngspice's own code about 15%. Only fewer transistor
+     evaluations (devices or iterations) can cut the run by much.
+   - The trim tree's 62 switches and the 10 code inverters taken out (a diagnostic only): 21% off a
+     segment. The tree is the least a 32-tap selection with pass switches takes, and binary
+     capacitors were dropped for their mismatch (Trim DAC notes), so the tree stays.
+   - reltol 2e-3 with trtol 10: 26% off one segment with the same decisions and x1 within 25 uV.
+     Over a whole run it lost decisions of 8 to 64 mV in 7 of 36 segments (the capture latch
+     flipping inside a long step), and the reruns at the tight options took back the time saved.
+     Reverted. reltol 3e-3 alone: 30% off one segment, not run whole after that.
+   - On one segment at reltol 1e-3: a 70 or 100 ns step limit, 2 and 0% off, the 100 ns case with
+     a lost decision; only the breakpoint 3 ns ahead of each event (not the one 8 ns ahead): no
+     gain and a lost decision; maxord 3: no change; trtol 10: 6% off; KLU on an offset reading:
+     12% slower.
+   - The trim code now comes from readings with bench phases, the +1, -1 pattern and reltol 1e-3:
+     34 s in place of 2.7 minutes. The bench phases put the offset 0.1 to 0.2 mV (a quarter of a
+     step at most) from the clock generator's, so the code can differ by one near a boundary,
+     which moves the density by at most 0.13% of full scale.
+   - A stop now gets a first try at reltol 9e-4 in place of 7e-4 (see the stops above).
+
+   With these the run at tt and 0.3 took 15.6 minutes (same command, up to three other runs on the
+   machine), 0 of 288 decisions lost, error 0.090% of full scale: 17% faster, still over the 10
+   minutes aimed at. Each segment still takes about 24 s, 1960 iterations a cycle at about 1.6 ms.
 
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -60,8 +61,27 @@ def circuit(clocks=True):
     ]
 
 
-# Later tries after a stop, tighter each time, skipping the options a run started with
+# Readings with bench phases: reltol 1e-3 moved an untrimmed offset by under 10 uV against 1e-4 and
+# ran 1.6 times faster
+BENCH_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
+
+# Largest time step of a reading. Over 32 cycles at tt, 50 ns moved the offset read by 1 uV against
+# 20 ns and ran 20% faster; 100 ns moved it by 4 uV.
+MAX_STEP = "50n"
+
+# Later tries after a stop, tighter each time, skipping the options a run started with. The stops
+# ("timestep too small" at vrefp, a few ns after P1 rises) came in 5 of 15 trim runs of a CI run.
+# They hang on the exact step history: a transient that stopped at the same instant each time it ran
+# went through at reltol 9e-4. So the first try after one is the run's own options with reltol 10%
+# tighter, at about the same speed.
 FALLBACK = (".options method=gear reltol=1e-4 rshunt=1e12", ".options method=gear reltol=1e-5 rshunt=1e12")
+
+
+def fallback(first):
+    """The tries after a stop for a run whose options line is `first`."""
+    found = re.search(r"reltol=([0-9.eE+-]+)", first)
+    tries = [first.replace(found.group(0), f"reltol={0.9 * float(found.group(1)):.3g}")] if found else []
+    return tuple(tries + [line for line in FALLBACK if line != first])
 
 
 def dac_pattern(pattern=PATTERN):
@@ -170,10 +190,10 @@ def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), c
     listed = " ".join(["v(x1p)-v(x1n)", *probes])
     for (temp, setting, stop), (_, _, stem) in zip(values, plans):
         text += [f"alterparam {key}={value:.9g}" for key, value in setting.items()]
-        text += ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 20n", f"wrdata {stem}.txt {listed}", "destroy all"]
+        text += ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 {MAX_STEP}", f"wrdata {stem}.txt {listed}", "destroy all"]
     text += [".endc", ".end", ""]
     first = next(line for line in text if line.startswith(".options"))
-    sim.run("\n".join(text), folder, name, minutes, fallback=tuple(line for line in FALLBACK if line != first))
+    sim.run("\n".join(text), folder, name, minutes, fallback=fallback(first))
 
     found = {}
     for group, starts, stem in plans:

@@ -26,13 +26,18 @@ def environment():
 # generator tipped its inverter in the middle of a step. Each such segment therefore gets solver
 # breakpoints ahead of every clock event that the first segment measured, which keeps the step short
 # through the event. chgtol = 1e-17 C everywhere held every latch as well, at over twice the run time.
+# reltol 2e-3 with trtol 10 took 26% less time on an 8-cycle segment at tt with the same decisions,
+# but over a whole run it lost decisions of 8 to 64 mV in 7 of 36 segments, and the reruns took back
+# the time saved. A stop ("timestep too small") hangs on the exact step history, so the first try
+# after one is the same step control with reltol 10% tighter.
 OPTIONS = [".options method=gear reltol=1e-3 rshunt=1e12",
+           ".options method=gear reltol=9e-4 rshunt=1e12",
            ".options method=gear reltol=7e-4 rshunt=1e12",
            ".options method=gear reltol=1e-3 chgtol=1e-17 rshunt=1e12",
            ".options method=gear maxord=1 reltol=1e-3 chgtol=1e-17 rshunt=1e12"]
 
 # The first segment knows no event times yet, so it runs at the tight chgtol throughout.
-FIRST_OPTIONS = OPTIONS[2:]
+FIRST_OPTIONS = OPTIONS[3:]
 
 # Segments end 0.9 of a period after a rising clock edge, where CLK is low and both integrators have
 # settled long before.
@@ -370,6 +375,10 @@ def sources(vin_fs=0.0, code=16, test=0, clock_delay=0.5e-6, trim_sources=True, 
         "RREFP REFP VREFP 1k",
         f"VREFN REFN 0 {level('vrefn', ramp)}",
         "RREFN REFN VREFN 1k",
+        "* pad and wiring of each reference pin, as at the inputs; with its junctions alone the pin",
+        "* node stopped the transient (timestep too small at vrefp) a few ns after P1 rose",
+        "CREFP VREFP 0 1p",
+        "CREFN VREFN 0 1p",
         "",
         "* INPUT",
         f".param vin_fs={vin_fs}",

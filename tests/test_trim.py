@@ -54,3 +54,18 @@ def test_probe_windows_take_one_cycle():
     points = [(27, 1.2, 16), (27, 1.2, 0, "probe"), (27, 1.2, 31, "probe"), (27, 1.2, 15)]
     starts, end = offset.windows(points, first=6, pattern=2)
     assert starts == [6, 12, 13, 14] and end == 20
+
+
+def test_first_try_after_a_stop_tightens_reltol_by_a_tenth():
+    tries = offset.fallback(".options method=gear reltol=1e-3 rshunt=1e12")
+    assert tries[0] == ".options method=gear reltol=0.0009 rshunt=1e12"
+    assert tries[1:] == offset.FALLBACK
+
+
+def test_tries_after_a_stop_skip_the_options_a_run_started_with():
+    tries = offset.fallback(offset.FALLBACK[0])
+    assert offset.FALLBACK[0] not in tries and tries[-1] == offset.FALLBACK[1]
+
+
+def test_options_without_reltol_go_straight_to_the_tighter_tries():
+    assert offset.fallback(".options method=gear rshunt=1e12") == offset.FALLBACK
