@@ -23,7 +23,17 @@ Transient stopped with "timestep too small"
    after P1S rose, with no node out of the ordinary in the last saved point, and its run again at
    reltol 1e-4 stopped at 155 us. That transient, run alone, stopped at the same instant, and ran
    through at reltol 9e-4. The first try after a stop is now the run's own options with reltol 10%
-   tighter, at about the same speed (pytest cases in tests/test_trim.py). The reference pins now
+   tighter, at about the same speed (pytest cases in tests/test_trim.py).
+
+   That was not enough at ss_cold. In the clean-clone CI run of commit 93c2b6e, 17 of the 48 trim
+   runs stopped at least once, and seed 8 at ss_cold stopped in all four tries (two or three of
+   its five transients each time), so its rows had no value and CI failed. The same transient run
+   alone in a new ngspice process gave the same values to the last digit as when it ran after
+   another one, so the mismatch sample follows from the deck and its seed. The offset readings now
+   run again only the transients that stopped short, with reltol nudged by 0.9, 0.8, 1.1 and 0.7
+   before the tighter 1e-4 and 1e-5. Eight seeds at ss_cold, seed 8 among them, then all gave
+   values, with one to three transients run again in six of the eight (`signoff sim ... trim
+   --corner ss_cold --samples 8`, 5.1 minutes for the eight on 8 cores). The reference pins now
    carry 1 pF of pad and wiring in every whole-circuit bench, as the inputs do: the 27 C transient
    of seed 1, which had stopped at 147.07 us in the CI run, ran through with it, but seed 2 then
    stopped as above, so the capacitance is no cure.
@@ -137,8 +147,12 @@ Run time of the trim bench
    A 50 ns step limit in place of 20 ns moved an offset read after 32 cycles at tt by 1 uV and ran
    20% faster (100 ns: 4 uV). With it, and with the cheaper try after a stop, two seeds at tt took
    2.7 minutes each, two at a time (`signoff sim ... trim --corner tt --samples 2`), against about
-   5 minutes before and up to 12 in CI where a run stopped. Their steps and untrimmed offsets
-   moved by at most 4 and 11 uV against the CI run of ad89856.
+   5 minutes before and up to 12 in CI where a run stopped. In the clean-clone CI run of 93c2b6e,
+   though, the step between codes 15 and 16 read by the integrator rose by 5 to 8 uV in 4 of the
+   16 seeds at ff_hot against the 20 ns runs of the same seeds, to 0.8002 mV in seed 15 against
+   the 0.8 mV of trim_max_step, while the tree put that step at 0.786 mV. The step limit is back
+   at 20 ns. The step read by the integrator carries some 10 uV of numerical spread, and its
+   largest value over 16 seeds at ff_hot is 0.7968 mV, so the row holds with little margin.
 
    Windows of an eighth and of half a cycle for the 32 probes of the tree's output were tried to
    shorten the sweep. With eighths, a code set at a phase edge read up to 10 mV short of its tap
@@ -151,7 +165,9 @@ Run time of the trim bench
    driven) with the +1, -1 DAC pattern at reltol 1e-3, keeping the clock generator that gates the
    phases in test mode: 2 minutes at tt against about 8. Its figures are differences of readings
    taken alike: test_shift_mv read 0.030 mV and input_leak_mv 0 at tt (`signoff sim ... testmode
-   --corner tt`), against 0.010 mV for the shift with the 4-cycle pattern at reltol 1e-4.
+   --corner tt`), against 0.010 mV for the shift with the 4-cycle pattern at reltol 1e-4. At
+   ff_hot the shift read 0.064 mV this way (CI run of 93c2b6e) and 0.067 mV the old way (5.0
+   minutes), so the larger shift there belongs to the circuit, not to the reading.
 
 First trim code read before the drift settled
    In the CI run of 2026-12-23 the trim sweep at ff_hot read code 0, the first code held, as

@@ -199,7 +199,10 @@ V10 to V12 are rules of the model and are covered with it.
      - Not fixed in this release. The trim bench reads the five conditions of offset_untrimmed
        (27 C at 1.08, 1.2 and 1.32 V, and 0 and 85 C at 1.2 V). The four combined extremes each
        need a transient of their own from the ramp, 40% more trim time than CI's 45 minutes leave.
-     - Nothing yet. The combined extremes belong with the trimmed offset of release 0.3.
+     - Nothing yet. The combined extremes belong with the trimmed offset of release 0.3. The
+       readings at the other conditions also carry about 0.06 mV of the start-up tail of x1 after
+       their 20 cycles of settling (design notes, start-up drift), which the trimmed offset will
+       have to take out or hold within its budget.
    * - V8
      - The comparator bench drove 200 fF through 100 kOhm and loaded D with 90 fF.
      - minor

@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -65,22 +66,27 @@ def circuit(clocks=True):
 # ran 1.6 times faster
 BENCH_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
 
-# Largest time step of a reading. Over 32 cycles at tt, 50 ns moved the offset read by 1 uV against
-# 20 ns and ran 20% faster; 100 ns moved it by 4 uV.
-MAX_STEP = "50n"
+# Largest time step of a reading. 50 ns ran 20% faster and moved one offset at tt by 1 uV, but it
+# raised the step between codes 15 and 16 read by the integrator by up to 8 uV in 4 of 16 seeds
+# at ff_hot, to 0.8002 mV in one, against 0.8 mV.
+MAX_STEP = "20n"
 
 # Later tries after a stop, tighter each time, skipping the options a run started with. The stops
 # ("timestep too small" at vrefp, a few ns after P1 rises) came in 5 of 15 trim runs of a CI run.
 # They hang on the exact step history: a transient that stopped at the same instant each time it ran
-# went through at reltol 9e-4. So the first try after one is the run's own options with reltol 10%
-# tighter, at about the same speed.
+# went through at reltol 9e-4. So the first tries after one are the run's own options with reltol
+# nudged, at about the same speed, and only the transients that stopped run again.
 FALLBACK = (".options method=gear reltol=1e-4 rshunt=1e12", ".options method=gear reltol=1e-5 rshunt=1e12")
 
 
+NUDGES = (0.9, 0.8, 1.1, 0.7)
+
+
 def fallback(first):
-    """The tries after a stop for a run whose options line is `first`."""
+    """The tries after a stop for a run whose options line is `first`: its own reltol nudged by each
+    of NUDGES, then the lines of FALLBACK that differ from it."""
     found = re.search(r"reltol=([0-9.eE+-]+)", first)
-    tries = [first.replace(found.group(0), f"reltol={0.9 * float(found.group(1)):.3g}")] if found else []
+    tries = [first.replace(found.group(0), f"reltol={factor * float(found.group(1)):.3g}") for factor in NUDGES] if found else []
     return tuple(tries + [line for line in FALLBACK if line != first])
 
 
@@ -186,14 +192,16 @@ def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), c
         values.append((group[0][0], setting, stop))
         plans.append((group, starts, f"x1_{group[0][0]:g}C_{group[0][1]:g}V".replace(".", "p")))
     text += [f".param {key}={value:.9g}" for key, value in values[0][1].items() if key != "vdd"]
-    text += [".control", "set wr_singlescale"]
     listed = " ".join(["v(x1p)-v(x1n)", *probes])
+    blocks = []
     for (temp, setting, stop), (_, _, stem) in zip(values, plans):
-        text += [f"alterparam {key}={value:.9g}" for key, value in setting.items()]
-        text += ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 {MAX_STEP}", f"wrdata {stem}.txt {listed}", "destroy all"]
-    text += [".endc", ".end", ""]
+        blocks.append([f"alterparam {key}={value:.9g}" for key, value in setting.items()]
+                      + ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 {MAX_STEP}",
+                         f"wrdata {stem}.txt {listed}", "destroy all"])
     first = next(line for line in text if line.startswith(".options"))
-    sim.run("\n".join(text), folder, name, minutes, fallback=fallback(first))
+    files = [Path(folder) / f"{stem}.txt" for _, _, stem in plans]
+    stops = [stop for _, _, stop in values]
+    run_transients(text, blocks, files, stops, folder, name, minutes, [first, *fallback(first)], len(probes))
 
     found = {}
     for group, starts, stem in plans:
@@ -205,6 +213,47 @@ def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), c
             else:
                 found[point] = drift(time, columns[0], start, GROUPS, pattern)
     return found
+
+
+def run_transients(circuit, blocks, files, stops, folder, name, minutes, tries, probes=0):
+    """Run the transients of one deck, each a block of control lines that writes one of `files`
+    and should reach its stop in `stops`; those that stop short run again, on their own, with the
+    next options line of `tries`.
+
+    A run that stops leaves NaN in the OSDI models' state, so ngspice cannot go on by itself, and
+    at ss_cold two or three of the five transients of one trim run stopped in each of four tries.
+    The mismatch sample is drawn from the deck's text and seed, so a transient run again alone
+    reads the same circuit: one that ran alone and one that ran after another transient gave the
+    same values to the last digit (seed 8 at ss_cold)."""
+    waiting = list(range(len(blocks)))
+    for attempt, options in enumerate(tries):
+        for k in waiting:
+            files[k].unlink(missing_ok=True)
+        text = [options if line.startswith(".options") else line for line in circuit]
+        text += [".control", "set wr_singlescale", *[line for k in waiting for line in blocks[k]], ".endc", ".end", ""]
+        label = f"{name}_again{attempt}" if attempt else name
+        try:
+            sim._run_once("\n".join(text), folder, label, minutes, stops=True)
+        except sim.SimulationError as error:
+            if not any(cause in str(error).lower() for cause in sim.RETRIED):
+                raise
+        waiting = [k for k in waiting if not _reached(files[k], stops[k], probes)]
+        if not waiting:
+            return
+        if attempt + 1 < len(tries):
+            # The message must not repeat ngspice's words, which signoff reads as a failed run.
+            print(f"{name}: {len(waiting)} transients stopped short, so they run again with '{tries[attempt + 1]}'",
+                  file=sys.stderr)
+    raise sim.SimulationError(f"{name}: {len(waiting)} transients stopped short in all {len(tries)} tries")
+
+
+def _reached(path, stop, probes):
+    try:
+        time, _ = sim.read_columns(path, 1 + probes)
+    except sim.SimulationError:
+        return False
+    # the deck gives the stop time to seven digits
+    return time[-1] >= stop * (1 - 1e-6)
 
 
 def _shape(name, length):

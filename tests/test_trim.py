@@ -1,8 +1,10 @@
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from kumsid import offset, trim
+from kumsid import offset, sim, trim
 
 STEP = 0.774e-3
 
@@ -56,10 +58,11 @@ def test_probe_windows_take_one_cycle():
     assert starts == [6, 12, 13, 14] and end == 20
 
 
-def test_first_try_after_a_stop_tightens_reltol_by_a_tenth():
+def test_first_tries_after_a_stop_nudge_reltol():
     tries = offset.fallback(".options method=gear reltol=1e-3 rshunt=1e12")
-    assert tries[0] == ".options method=gear reltol=0.0009 rshunt=1e12"
-    assert tries[1:] == offset.FALLBACK
+    assert tries[:4] == tuple(f".options method=gear reltol={value} rshunt=1e12"
+                              for value in ("0.0009", "0.0008", "0.0011", "0.0007"))
+    assert tries[4:] == offset.FALLBACK
 
 
 def test_tries_after_a_stop_skip_the_options_a_run_started_with():
@@ -69,3 +72,70 @@ def test_tries_after_a_stop_skip_the_options_a_run_started_with():
 
 def test_options_without_reltol_go_straight_to_the_tighter_tries():
     assert offset.fallback(".options method=gear rshunt=1e12") == offset.FALLBACK
+
+
+class FakeTransients:
+    """Stands in for ngspice: each deck's transients write their files, and a transient listed in
+    `stopping` for that run writes half its record."""
+
+    def __init__(self, folder, stopping, error=None):
+        self.folder, self.stopping, self.error, self.decks = folder, stopping, error, []
+
+    def __call__(self, text, folder, name, minutes, stops=False):
+        run = len(self.decks)
+        self.decks.append(text)
+        if self.error and run == 0:
+            raise sim.SimulationError(self.error)
+        for line in text.splitlines():
+            if line.startswith("tran "):
+                stop = float(line.split()[2])
+            if line.startswith("wrdata "):
+                stem = line.split()[1]
+                short = stem in self.stopping.get(run, ())
+                time = np.linspace(0, stop / 2 if short else float(f"{stop:.6e}"), 11)
+                np.savetxt(Path(folder) / stem, np.column_stack([time, time]))
+        return ""
+
+
+def transients(folder):
+    # stops as the readings give them, which the deck rounds to seven digits
+    stops = [1.0000004e-5, 2.12345678e-5, 3.3333333e-5]
+    blocks = [[f"tran 10n {stop:.6e} 0 50n", f"wrdata t{k}.txt v(a)", "destroy all"] for k, stop in enumerate(stops)]
+    files = [folder / f"t{k}.txt" for k in range(3)]
+    return ["* deck", ".options method=gear reltol=1e-3"], blocks, files, stops
+
+
+def test_only_the_transients_that_stop_run_again(tmp_path, monkeypatch):
+    fake = FakeTransients(tmp_path, {0: ("t1.txt",)})
+    monkeypatch.setattr(sim, "_run_once", fake)
+    circuit, blocks, files, stops = transients(tmp_path)
+    tries = [".options method=gear reltol=1e-3", ".options method=gear reltol=0.0009"]
+    offset.run_transients(circuit, blocks, files, stops, tmp_path, "t", 1, tries)
+    assert len(fake.decks) == 2
+    assert "t1.txt" in fake.decks[1] and "t0.txt" not in fake.decks[1] and "t2.txt" not in fake.decks[1]
+    assert "reltol=0.0009" in fake.decks[1]
+
+
+def test_transients_that_stop_in_every_try_fail(tmp_path, monkeypatch):
+    fake = FakeTransients(tmp_path, {0: ("t2.txt",), 1: ("t2.txt",)})
+    monkeypatch.setattr(sim, "_run_once", fake)
+    circuit, blocks, files, stops = transients(tmp_path)
+    with pytest.raises(sim.SimulationError):
+        offset.run_transients(circuit, blocks, files, stops, tmp_path, "t", 1, ["a", "b"])
+
+
+def test_an_error_other_than_a_stop_is_not_tried_again(tmp_path, monkeypatch):
+    fake = FakeTransients(tmp_path, {}, error="t: ngspice failed (unable to open x)")
+    monkeypatch.setattr(sim, "_run_once", fake)
+    circuit, blocks, files, stops = transients(tmp_path)
+    with pytest.raises(sim.SimulationError):
+        offset.run_transients(circuit, blocks, files, stops, tmp_path, "t", 1, ["a", "b"])
+    assert len(fake.decks) == 1
+
+
+def test_a_failed_operating_point_runs_every_transient_again(tmp_path, monkeypatch):
+    fake = FakeTransients(tmp_path, {}, error=f"t: ngspice failed ({sim.OPERATING_POINT})")
+    monkeypatch.setattr(sim, "_run_once", fake)
+    circuit, blocks, files, stops = transients(tmp_path)
+    offset.run_transients(circuit, blocks, files, stops, tmp_path, "t", 1, ["a", "b"])
+    assert len(fake.decks) == 2 and all(f"t{k}.txt" in fake.decks[1] for k in range(3))
