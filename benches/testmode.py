@@ -12,13 +12,19 @@ def main():
     # Both figures are differences of readings taken alike, so the +1, -1 DAC pattern and reltol 1e-3
     # serve (its finite-gain error is the same in each); the clock generator stays, since it gates
     # the phases in test mode.
-    point = [(27, 1.2, 16)]
-    alike = {"pattern": 2, "options": offset.BENCH_OPTIONS}
-    normal = offset.readings(point, name="normal_zero", **alike)[point[0]]
-    quiet = offset.readings(point, name="test_zero", test=1, **alike)[point[0]]
-    driven = offset.readings(point, name="test_driven", vin_fs=DRIVEN, test=1, **alike)[point[0]]
-    print(f"input_leak_mv = {abs(driven - quiet) * 1e3:.4f}")
-    print(f"test_shift_mv = {abs(quiet - normal) * 1e3:.4f}")
+    # A reading that stops goes on at a nudged reltol, and the others are read again at that reltol.
+    point = (27, 1.2, 16)
+
+    def reading(**pins):
+        def read(name, options):
+            found, used = offset.readings_with_options([point], name=name, pattern=2, options=options, **pins)
+            return found[point], used[point]
+        return read
+
+    found = offset.alike({"normal_zero": reading(), "test_zero": reading(test=1),
+                          "test_driven": reading(vin_fs=DRIVEN, test=1)}, offset.BENCH_OPTIONS)
+    print(f"input_leak_mv = {abs(found['test_driven'] - found['test_zero']) * 1e3:.4f}")
+    print(f"test_shift_mv = {abs(found['test_zero'] - found['normal_zero']) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -23,8 +23,11 @@ XRL11 L11 L12 VSS rppd w=1u l=61.9u
 XRL12 L12 L13 VSS rppd w=1u l=61.9u
 XRL13 L13 L14 VSS rppd w=1u l=61.9u
 XRL14 L14 L15 VSS rppd w=1u l=61.9u
-XRL15A L15 VM VSS rppd w=1u l=30.82u $ half unit, less one contact head
-XRL15B VM L16 VSS rppd w=1u l=30.82u $ half unit, less one contact head
+* The middle step (codes 15 to 16) is the one the integrator reads and the one with the most spread
+* over mismatch (0.7834 to 0.7997 mV at ss_cold over 16 seeds with halves of 30.82u), so its two
+* halves are 0.7% shorter than half a unit less a contact head, which centres it lower in its window.
+XRL15A L15 VM VSS rppd w=1u l=30.6u $ half unit less a contact head, less 0.7% for the middle step
+XRL15B VM L16 VSS rppd w=1u l=30.6u $ half unit less a contact head, less 0.7% for the middle step
 XRL16 L16 L17 VSS rppd w=1u l=61.9u
 XRL17 L17 L18 VSS rppd w=1u l=61.9u
 XRL18 L18 L19 VSS rppd w=1u l=61.9u

@@ -288,6 +288,17 @@ Offset reading biased by the OTA's finite gain
    common mode and uses the DAC pattern +1, -1, -1, +1, which returns x1 to its start every four
    cycles and swings it symmetrically.
 
+Test-mode shift read at two solver settings
+   In the clean-clone CI run of commit 688c9c4 the test-mode shift at ff_hot read 0.0908 mV
+   against at most 0.1, where runs of the same circuit had read 0.064 mV. The normal-mode reading
+   had stopped short at reltol 1e-3 and gone through at the nudged 9e-4, while the test-mode
+   reading ran at 1e-3, so the difference carried about 27 uV of solver error between the two
+   settings. Readings whose difference is a figure (the test-mode shift and input leak) are now
+   all read at one options line: when one goes through only at a nudged reltol, the others are read
+   again at that line (offset.alike, pytest cases in tests/test_trim.py). The trim bench's readings
+   of codes 15 and 16 lie in one transient and were already read alike. After the change of the
+   middle trim step below, `signoff sim ... testmode --corner ff_hot` read 0.064 mV with no stop.
+
 Trim DAC
 --------
 
@@ -321,6 +332,21 @@ Trim step over mismatch
    a unit. The first cut (6.35 um capacitor, halves of exactly half a unit) gave 0.798 to 0.800 mV
    steps and 0.8028 mV in the middle at tt. With the fix the trim_steps bench (schematic, no
    mismatch) gave steps of 0.785 to 0.790 mV and a span of 12.19 mV at ff_hot.
+
+Middle trim step at the top of its window
+   In the clean-clone CI run of commit 688c9c4 the largest trim step over the 48 mismatch runs was
+   0.7997 mV (ss_cold seed 15), against at most 0.8: the step between codes 15 and 16, which the
+   integrator reads, came to 0.7834 to 0.7997 mV at ss_cold and 0.7847 to 0.7985 mV at ff_hot,
+   about 0.45% sigma over the 16 seeds. That is more than the 0.26% of the arithmetic above, and
+   the same seeds (8 and 15) read high at every corner, so the spread is the circuit's and not only
+   the solver's; which device carries the rest was not found. The other steps, read from the tree's
+   output, stayed within 0.7796 to 0.7908 mV. The two halves of the middle unit are now 30.6 um
+   in place of 30.82 um, 0.7% off the middle step. `signoff sim ... trim --samples 16` then gave a
+   middle step of 0.7769 to 0.7938 mV at ss_cold and 0.7792 to 0.7920 mV at ff_hot, largest steps
+   of 0.7939 and 0.7925 mV, smallest 0.7769 and 0.7792 mV, and spans of at least 12.132 and 12.155
+   mV; with no mismatch at tt the middle step read 0.7923 mV. The middle step stays inside 0.774 to
+   0.800 mV over the 16 seeds, but at 0.45% sigma its 3 sigma range (about +-1.35%) does not fit
+   the +-1.6% window with the offset from its centre that these runs show.
 
 Clock generator and comparator
 ------------------------------

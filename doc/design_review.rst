@@ -162,7 +162,9 @@ V10 to V12 are rules of the model and are covered with it.
      - serious
      - The trim DAC is a 31-unit rppd ladder with a tree of NMOS switches and one 60 fF capacitor a
        side, so each step is one resistor's drop. 0.26% sigma a step against the 1.6% window; the
-       arithmetic is in the design notes.
+       arithmetic is in the design notes. The middle step, which the integrator reads, spread 0.45%
+       sigma over the seeds and reached 0.7997 mV, so the middle unit's halves were shortened by
+       0.7% (design notes); its 3 sigma range is still not held, the 16 seeds are.
      - Trim bench over 16 seeds at every corner (rows trim_max_step, trim_monotonic and trim_span).
    * - V2
      - A third of the offset readings gave no value, the operating point ending in a bare "Error:".

@@ -154,10 +154,16 @@ def _length(point, pattern):
     return 1 if _probe(point) else pattern * GROUPS
 
 
-def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), clocks=True, pattern=PATTERN,
-             options=None):
+def readings(points, **settings):
+    """{point: value} for each point, as readings_with_options gives them."""
+    return readings_with_options(points, **settings)[0]
+
+
+def readings_with_options(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), clocks=True,
+                          pattern=PATTERN, options=None):
     """{point: value} for each point: the input-referred offset in volts for a reading (temp, vdd,
-    code), and the list of probe values for a probe point (temp, vdd, code, "probe").
+    code), and the list of probe values for a probe point (temp, vdd, code, "probe"); and
+    {point: the options line that its transient reached its stop with}.
 
     The points of one temperature and supply run one after another in one transient from the ramp,
     the code stepping between windows in the middle of P1. A step of the supply inside a transient
@@ -201,24 +207,43 @@ def readings(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), c
     first = next(line for line in text if line.startswith(".options"))
     files = [Path(folder) / f"{stem}.txt" for _, _, stem in plans]
     stops = [stop for _, _, stop in values]
-    run_transients(text, blocks, files, stops, folder, name, minutes, [first, *fallback(first)], len(probes))
+    used = run_transients(text, blocks, files, stops, folder, name, minutes, [first, *fallback(first)], len(probes))
 
-    found = {}
-    for group, starts, stem in plans:
+    found, lines = {}, {}
+    for (group, starts, stem), line in zip(plans, used):
         time, columns = sim.read_columns(Path(folder) / f"{stem}.txt", 1 + len(probes))
         for point, start in zip(group, starts):
+            lines[point] = line
             if _probe(point):
                 instant = [START + (start + 0.97) * sim.PERIOD]
                 found[point] = [float(sim.at_times(time, column, instant)[0]) for column in columns[1:]]
             else:
                 found[point] = drift(time, columns[0], start, GROUPS, pattern)
-    return found
+    return found, lines
+
+
+def alike(reads, options, rounds=3):
+    """{name: value} of readings whose differences are taken, all read at one options line.
+
+    `reads` maps a name to a function of (name, options line) that returns a reading's value and the
+    options line that it went through with. A reading that stopped and went through only at a nudged
+    reltol differs from the others by the solver's error as well (27 uV of test-mode shift at ff_hot
+    between reltol 1e-3 and 9e-4, against a 0.1 mV limit), so the others are read again at its line."""
+    values, used = {}, {}
+    for round_ in range(rounds):
+        for name, read in reads.items():
+            if used.get(name) != options:
+                values[name], used[name] = read(name if round_ == 0 else f"{name}_round{round_}", options)
+        if len(set(used.values())) == 1:
+            return values
+        options = next(line for line in used.values() if line != options)
+    raise sim.SimulationError(f"{', '.join(reads)}: no options line that every reading went through with in {rounds} rounds")
 
 
 def run_transients(circuit, blocks, files, stops, folder, name, minutes, tries, probes=0):
     """Run the transients of one deck, each a block of control lines that writes one of `files`
     and should reach its stop in `stops`; those that stop short run again, on their own, with the
-    next options line of `tries`.
+    next options line of `tries`. Returns the options line that each transient went through with.
 
     A run that stops leaves NaN in the OSDI models' state, so ngspice cannot go on by itself, and
     at ss_cold two or three of the five transients of one trim run stopped in each of four tries.
@@ -226,6 +251,7 @@ def run_transients(circuit, blocks, files, stops, folder, name, minutes, tries, 
     reads the same circuit: one that ran alone and one that ran after another transient gave the
     same values to the last digit (seed 8 at ss_cold)."""
     waiting = list(range(len(blocks)))
+    used = [None] * len(blocks)
     for attempt, options in enumerate(tries):
         for k in waiting:
             files[k].unlink(missing_ok=True)
@@ -237,9 +263,12 @@ def run_transients(circuit, blocks, files, stops, folder, name, minutes, tries, 
         except sim.SimulationError as error:
             if not any(cause in str(error).lower() for cause in sim.RETRIED):
                 raise
-        waiting = [k for k in waiting if not _reached(files[k], stops[k], probes)]
+        for k in waiting:
+            if _reached(files[k], stops[k], probes):
+                used[k] = options
+        waiting = [k for k in waiting if used[k] is None]
         if not waiting:
-            return
+            return used
         if attempt + 1 < len(tries):
             # The message must not repeat ngspice's words, which signoff reads as a failed run.
             print(f"{name}: {len(waiting)} transients stopped short, so they run again with '{tries[attempt + 1]}'",

@@ -139,3 +139,48 @@ def test_a_failed_operating_point_runs_every_transient_again(tmp_path, monkeypat
     circuit, blocks, files, stops = transients(tmp_path)
     offset.run_transients(circuit, blocks, files, stops, tmp_path, "t", 1, ["a", "b"])
     assert len(fake.decks) == 2 and all(f"t{k}.txt" in fake.decks[1] for k in range(3))
+
+
+def test_each_transient_reports_the_options_it_went_through_with(tmp_path, monkeypatch):
+    fake = FakeTransients(tmp_path, {0: ("t1.txt",)})
+    monkeypatch.setattr(sim, "_run_once", fake)
+    circuit, blocks, files, stops = transients(tmp_path)
+    used = offset.run_transients(circuit, blocks, files, stops, tmp_path, "t", 1, ["a", "b"])
+    assert used == ["a", "b", "a"]
+
+
+class FakeReading:
+    """A reading whose value is a function of the options line, which stops at the lines in
+    `stopping` and goes through at `then` in their place."""
+
+    def __init__(self, value, stopping=(), then="b"):
+        self.value, self.stopping, self.then, self.calls = value, stopping, then, []
+
+    def __call__(self, name, options):
+        self.calls.append((name, options))
+        line = self.then if options in self.stopping else options
+        return self.value + {"a": 0.0, "b": 0.1, "c": 0.2}[line], line
+
+
+def test_readings_alike_read_once_when_none_stops():
+    reads = {"x": FakeReading(1.0), "y": FakeReading(2.0)}
+    assert offset.alike(reads, "a") == {"x": 1.0, "y": 2.0}
+    assert [len(read.calls) for read in reads.values()] == [1, 1]
+
+
+@pytest.mark.parametrize("stopping", ["x", "y"])
+def test_a_reading_that_stops_has_the_others_read_again_at_its_options(stopping):
+    reads = {"x": FakeReading(1.0, ("a",) if stopping == "x" else ()),
+             "y": FakeReading(2.0, ("a",) if stopping == "y" else ())}
+    found = offset.alike(reads, "a")
+    # every value at line b, so the difference holds no solver error between lines
+    assert found == {"x": pytest.approx(1.1), "y": pytest.approx(2.1)}
+    other = reads["y" if stopping == "x" else "x"]
+    assert other.calls[-1] == (("y" if stopping == "x" else "x") + "_round1", "b")
+    assert len(reads[stopping].calls) == 1
+
+
+def test_readings_that_never_agree_fail():
+    reads = {"x": FakeReading(1.0, ("a", "c"), then="b"), "y": FakeReading(2.0, ("b",), then="c")}
+    with pytest.raises(sim.SimulationError):
+        offset.alike(reads, "a", rounds=3)
