@@ -264,6 +264,12 @@ Run time of the density run (open)
    machine), 0 of 288 decisions lost, error 0.090% of full scale: 17% faster, still over the 10
    minutes aimed at. Each segment still takes about 24 s, 1960 iterations a cycle at about 1.6 ms.
 
+   In the clean-clone CI run of commit 1c67c60, eight runs at a time on 8 cores, the fifteen
+   density runs took 19.1 to 20.3 minutes at tt and ff_hot and 23.3 to 26.3 minutes at ss_cold,
+   with 0 decisions lost at every corner and input, and the whole CI run took 76 minutes. Eight runs
+   at once are slower than one alone (15.6 minutes at tt above), most likely from the shared memory
+   and caches, which was not measured.
+
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale
    read 1.37% of full scale, with one decision lost: the comparator decided -50.6 mV in the last
@@ -271,7 +277,8 @@ Decision lost at a segment restart
    just after the restart. Each segment of a whole-circuit run is now checked, with the last period
    of the segment before, for decisions that BIT does not follow, and a segment that loses one runs
    again at chgtol 1e-17. Applied to that run's saved waveforms, the check flags exactly the
-   segment after that restart. No full run with the rerun had finished when this was written.
+   segment after that restart. The clean-clone CI runs of commits 93c2b6e and 1c67c60 lost no
+   decision in that case, and the second read 0.032% of full scale there.
 
 StrongARM decision reversed inside one step
    At the default chgtol a StrongARM decision flipped inside one 190 ps step. The truncation test

@@ -55,8 +55,9 @@ Plan review
      - serious
      - At most 200 MOS devices, gear at reltol 1e-3, the full deck timed over 20 cycles.
      - The timings are in the design notes. The whole circuit has 289 MOS devices against the 200
-       planned (the trim DAC's switch tree is 62 of them), and a density run takes 17 to 25
-       minutes, over the 12 aimed at. CI's wall time is in the README.
+       planned (the trim DAC's switch tree is 62 of them), and a density run took 19 to 26
+       minutes in the CI run of commit 1c67c60 (eight at a time), 15.6 minutes alone at tt, over
+       the 12 aimed at. CI's wall time is in the README.
    * - DR7
      - 1024 samples of exactly 1 kHz hold only 256 distinct phases.
      - minor
@@ -215,8 +216,9 @@ V10 to V12 are rules of the model and are covered with it.
      - CI took 87 of its 120 minutes, most of it in density runs of 21 to 28 minutes.
      - serious
      - Breakpoints ahead of the measured clock events at the default chgtol, a pacer on the
-       StrongARM's output difference, buffered StrongARM outputs, and a tight rerun of any segment
-       that loses a decision. A density run takes 17 to 25 minutes, not the 10 aimed at (design
-       notes).
+       StrongARM's output difference, buffered StrongARM outputs, a tight rerun of any segment
+       that loses a decision, and the trim code read with bench phases. A density run took 19 to
+       26 minutes in the CI run of commit 1c67c60 (eight at a time) and 15.6 minutes alone at tt,
+       not the 10 aimed at; that CI run took 76 minutes, not the 45 aimed at (design notes).
      - Row density_decisions at every corner and input, and CI's recorded time in the README. The
-       10-minute target is not met.
+       10-minute and 45-minute targets are not met.

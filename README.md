@@ -48,8 +48,9 @@ to about 700 Hz.
 The sampler's boot capacitor charges to VCM (0.6 V from the reference divider) rather than VDD, so
 no device sees more than 1.5 V across any two terminals. The trim DAC is a voltage DAC: a ladder of
 31 equal rppd units between VCMI and VOCM, a tree of NMOS switches that takes the selected tap to
-one 61 fF capacitor a side, so each step is the drop across one resistor and holds its 0.774 to
-0.800 mV window at 3 sigma of mismatch (doc/design_notes.rst).
+one 61 fF capacitor a side, so each step is the drop across one resistor. The mismatch
+arithmetic gives a step 0.26% sigma against its 0.774 to 0.800 mV window of +-1.6%; the middle step,
+which the integrator reads, spread about 0.45% sigma over the 16 seeds (doc/design_notes.rst).
 
 ## Ports
 
@@ -71,47 +72,62 @@ a CK pin, which its devices no longer use since the recharge switch moved to CKB
 
 No figure here comes from a model. The sampler and integrator 1 are their extracted layouts in
 every bench that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic.
-Every other block is its schematic with estimated wire loads. No mismatch was simulated unless a
-row says so. The figures come from the clean-clone CI run of commit ad89856 (2026-12-23), which had
-not finished every row when this was written, and from the runs that each row names.
+Every other block is its schematic with estimated wire loads (signoff's table therefore calls the
+whole-circuit rows "met on the schematic"). No mismatch was simulated unless a row says so. Every
+figure below comes from the clean-clone CI run of commit 1c67c60 (2026-12-24), unless its row
+names another run.
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| density error, worst of 5 inputs | at most 1% of full scale | 0.16% | 1.37% at -0.3 (see below), 0.14% at the other four | 0.14% | CI of ad89856 |
-| decisions lost to the solver, density runs | 0 | 0 at each input | 1 at -0.3, 0 at the other four | 1 at -0.3, 0 at the other four | CI of ad89856 |
-| settled integrator outputs, density runs | within 0.35 to 0.75 V | 0.378 to 0.711 V | 0.404 to 0.697 V | 0.404 to 0.671 V at 0.6 | CI of ad89856; ff_hot from `signoff sim` at 0.6 on bd0f6ef |
-| sampler SFDR | at least 80 dB | 101.7 dB | 85.6 dB | 110.6 dB | CI of ad89856 |
-| largest voltage across two terminals of a sampler device | at most 1.6 V | 1.460 V | 1.490 V | 1.424 V | CI of ad89856 |
-| OTA 1 DC gain | at least 60 dB | 64.4 dB | 64.7 dB | 63.3 dB | CI of ad89856 |
-| OTA 1 phase margin, worse phase | at least 60 degrees | 71.9 | 73.2 | 70.5 | CI of ad89856 |
-| OTA 1 common-mode phase margin | at least 45 degrees | 84.7 | 84.7 | 84.6 | CI of ad89856 |
-| OTA 2 phase margin, worse phase | at least 60 degrees | 78.0 | 79.0 | 76.7 | CI of ad89856 |
-| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 82.9 | CI of ad89856 |
-| untrimmed offset, worst of 16 seeds and 5 conditions | at most 12 mV | | | 1.61 mV | `signoff sim ... trim --corner ff_hot --samples 16` |
-| trim step, largest of the 31 | at most 0.8 mV | | | 0.797 mV | the same run |
-| trim step, smallest | at least 0 | | | 0.781 mV | the same run |
-| trim span from the middle, smaller end | at least 12 mV | | | 12.16 mV | the same run |
-| integrator 1 a1 error, extracted | at most 0.5% | 0.160% | 0.151% | 0.191% | `signoff run signoff/integrator1.toml` |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| density error, worst of 5 inputs | at most 1% of full scale | 0.120% | 0.132% | 0.132% |
+| decisions lost to the solver, density runs | 0 | 0 at each input | 0 at each input | 0 at each input |
+| settled integrator outputs, density runs, all inputs | within 0.35 to 0.75 V | 0.371 to 0.728 V | 0.411 to 0.706 V | 0.359 to 0.718 V |
+| sampler SFDR | at least 80 dB | 101.7 dB | 85.6 dB | 110.6 dB |
+| largest voltage across two terminals of a sampler device | at most 1.6 V | 1.460 V | 1.490 V | 1.424 V |
+| OTA 1 DC gain | at least 60 dB | 64.4 dB | 64.7 dB | 63.3 dB |
+| OTA 1 phase margin, worse phase | at least 60 degrees | 71.9 | 73.2 | 70.5 |
+| OTA 1 common-mode phase margin | at least 45 degrees | 84.7 | 84.7 | 84.6 |
+| OTA 2 phase margin, worse phase | at least 60 degrees | 78.0 | 79.0 | 76.7 |
+| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 82.9 |
+| comparator resolve time | at most 20 ns | 1.57 ns | 3.01 ns | 1.09 ns |
+| clock gap for the comparator | at least 30 ns | 52.8 ns | 74.3 ns | 43.2 ns |
+| clock non-overlap | at least 1 ns | 2.41 ns | 3.49 ns | 1.63 ns |
+| start-up | at most 32 cycles | 16 | 16 | 18 |
+| power, 1.2 V and 27 C | at most 18 uW | 7.77 uW | | |
+| untrimmed offset, worst of 16 seeds and 5 conditions | at most 12 mV | 1.54 mV | 1.56 mV | 1.61 mV |
+| trim step, largest of the 31, worst of 16 seeds | at most 0.8 mV | 0.7927 mV | 0.7939 mV | 0.7925 mV |
+| trim step, smallest, worst of 16 seeds | at least 0 | 0.7788 mV | 0.7769 mV | 0.7792 mV |
+| trim span from the middle, smaller end, worst of 16 seeds | at least 12 mV | 12.149 mV | 12.132 mV | 12.155 mV |
+| test-mode shift of the offset | at most 0.1 mV | 0.024 mV | 0.017 mV | 0.064 mV |
+| test-mode leak from the driven inputs | at most 0.1 mV | 0 | 0 | 0 |
+| integrator 1 a1 error, extracted | at most 0.5% | 0.160% | 0.149% | 0.191% |
 
-The untrimmed offsets over 16 seeds at ff_hot run from 0.05 to 1.61 mV. With no mismatch the trim
-bench gives 0.12, 0.14 and 0.14 mV at tt, ss_cold and ff_hot, steps of 0.789 to 0.800 mV and spans
-of 12.10 to 12.22 mV (`signoff sim`, samples 0). Both drawn blocks sign off with SIGNOFF PASS (DRC,
-LVS, their rows on the extraction, and the planted Ci1 wiring fault caught by LVS).
+The untrimmed offset of each mismatch seed, the worst of its five conditions (27 C at 1.08, 1.2
+and 1.32 V, 0 C and 85 C at 1.2 V), in mV, from the same run:
 
-The density run at ss_cold and -0.3 lost one decision in that CI run and read an error of 1.37% of
-full scale. The comparator decided -50.6 mV in the last cycle of a segment, and BIT read the other
-way in the next one, so the latch flipped at the restart. The whole-circuit benches now check each
-segment's decisions, the last one before its restart included, and run a segment that loses one
-again at the tight step control (doc/design_notes.rst). The check finds that segment in the CI
-run's saved waveforms, but a run of that case with the rerun had not finished when this was
-written. The one lost decision at ff_hot and -0.3 (an error of 0.11% of full scale) is flagged by
-the same check in its segment.
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.248 | 0.609 | 1.541 | 1.315 | 0.260 | 1.467 | 1.005 | 1.055 | 1.258 | 0.598 | 0.043 | 1.253 | 0.203 | 0.964 | 0.525 | 0.368 |
+| ss_cold | 0.599 | 0.549 | 1.451 | 1.280 | 0.250 | 1.407 | 0.995 | 1.103 | 1.556 | 0.538 | 0.075 | 1.192 | 0.353 | 0.905 | 0.490 | 0.358 |
+| ff_hot | 0.210 | 0.633 | 1.609 | 1.329 | 0.278 | 1.500 | 1.042 | 1.037 | 1.251 | 0.641 | 0.051 | 1.274 | 0.185 | 1.017 | 0.532 | 0.373 |
 
-A density run takes 17 to 25 minutes on one thread (CI of ad89856, eight runs at a time), against
-the 10 minutes aimed at, although 2.2 times faster than release 0.1's scheme on the same circuit.
-The circuit has 289 MOS devices against the 200 planned. The CI run's wall time is not recorded
-yet; from the run times of its parts it takes about 75 minutes on 8 cores, over the 45 minutes
-aimed at and inside CI's 120.
+The step between codes 15 and 16, which the integrator reads, ran from 0.777 to 0.794 mV over the
+48 runs. It is the step with the most spread over mismatch, about 0.45% sigma, so it is held inside
+0.774 to 0.800 mV over the 16 seeds but not at 3 sigma (doc/design_notes.rst). With no mismatch
+the trim bench at tt read a middle step of 0.792 mV (`signoff sim ... trim --corner tt --samples
+0`, commit 1c67c60). Both drawn blocks sign off with SIGNOFF PASS in the same CI run (DRC, LVS,
+their rows on the extraction, and the planted Ci1 wiring fault caught by LVS).
+
+## Run time
+
+The 10 minutes aimed at for a density run on one thread, and the 45 minutes aimed at for CI, are
+not met. In the CI run of commit 1c67c60, eight runs at a time on 8 cores, the density runs took
+19.7, 19.5, 19.6, 19.7 and 20.3 minutes at tt (inputs -0.3, -0.6, 0, 0.3 and 0.6 of full scale),
+25.5, 24.8, 26.3, 25.5 and 23.3 minutes at ss_cold and 19.8, 19.1, 19.9, 20.0 and 19.8 minutes at
+ff_hot, and CI took 76 minutes of wall time (588 minutes of CPU), inside CI's 120. A density run
+alone at tt and 0.3 took 15.6 minutes with up to three other runs on the machine. The tries that
+brought it there, and those that lost decisions and were reverted, are in doc/design_notes.rst
+(Run time of the density run); the circuit has 289 MOS devices against the 200 planned.
 
 ## Set-up and use
 
