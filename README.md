@@ -72,8 +72,8 @@ a CK pin, which its devices no longer use since the recharge switch moved to CKB
 
 No figure here comes from a model. The sampler and integrator 1 are their extracted layouts in
 every bench that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic.
-Every other block is its schematic with estimated wire loads (signoff's table therefore calls the
-whole-circuit rows "met on the schematic"). No mismatch was simulated unless a row says so. Every
+Every other block is its schematic with estimated wire loads (signoff's table lists the
+whole-circuit rows as "met on the schematic"). No mismatch was simulated unless a row says so. Every
 figure below comes from the clean-clone CI run of commit 1c67c60 (2026-12-24), unless its row
 names another run.
 
