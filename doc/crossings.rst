@@ -2,11 +2,9 @@ Crossings
 =========
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that CI
-does not run, by `signoff sim signoff/crossings/kumsid_crossings.toml sampler ota1 ota2 clockgen
-testmode --corner ss_cold_high,ff_hot_low,ff_cold_high,ss_fast_passives,ff_slow_passives
---samples 0` (the `make crossings` configuration) on the circuits of commit bd0f6ef, 2026-12-23. The
-sampler and integrator 1 are their extracted layouts, every other block is its schematic. No
-mismatch was simulated.
+does not run, by `make crossings` (`signoff run signoff/crossings/kumsid_crossings.toml`, which also runs
+tt) on the circuits of commit 65a4cd3, 2026-12-24, with SIGNOFF PASS. The sampler and integrator 1
+are their extracted layouts, every other block is its schematic. No mismatch was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +77,14 @@ Every row held at every crossing. The worst value of each row and where it fell:
      - at least 45 degrees
      - 81.9
      - ff_cold_high
+   * - comparator_resolve
+     - at most 20 ns
+     - 3.03 ns
+     - ss_fast_passives
+   * - comparator_sign
+     - at most 0 wrong decisions
+     - 0
+     - every crossing
    * - clockgen_comparator_gap
      - at least 30 ns
      - 36.9 ns
@@ -91,18 +97,27 @@ Every row held at every crossing. The worst value of each row and where it fell:
      - at least 3 ns
      - 11.5 ns
      - ff_cold_high
+   * - startup
+     - at most 32 cycles
+     - 18 cycles
+     - ff_cold_high
    * - test_input_isolation
      - at most 0.1 mV
-     - 0.0001 mV
-     - ff_hot_low
+     - 0.0000 mV
+     - every crossing
    * - test_mode_shift
      - at most 0.1 mV
-     - 0.066 mV
+     - 0.064 mV
      - ff_hot_low
 
 As the review expected, fast, cold and high supply is the clock generator's tightest crossing, with
-the phase-line wiring in place (1.50 ns of non-overlap and 36.9 ns of comparator gap).
+the phase-line wiring in place (1.50 ns of non-overlap and 36.9 ns of comparator gap). The
+comparator is slowest with slow transistors at 1.08 V and 0 C, and the start-up takes longest with
+fast transistors.
 
-Not run yet: the comparator bench and the start-up bench (the summer and the whole circuit) at
-these crossings, since the comparator and the whole-circuit step control were being reworked for
-run time when this run was made.
+The test-mode bench reads its offsets at 27 C and 1.2 V at every corner, because test mode serves
+the tester's trim search, which runs there. Its crossings therefore change only the process and the
+passives, and ff_hot_low and ff_cold_high give the same figures as ff_hot in CI.
+
+An earlier run of the first five blocks on the circuits of commit bd0f6ef (2026-12-23) held every
+row as well, with the comparator and start-up benches not yet run.
