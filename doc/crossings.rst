@@ -2,9 +2,10 @@ Crossings
 =========
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that CI
-does not run, by `make crossings` (`signoff run signoff/crossings/kumsid_crossings.toml`, which also runs
-tt) on the circuits of commit 65a4cd3, 2026-12-24, with SIGNOFF PASS. The sampler and integrator 1
-are their extracted layouts, every other block is its schematic. No mismatch was simulated.
+does not run, by `make crossings` (`signoff run signoff/crossings/kumsid_crossings.toml`, which
+runs tt as well) on the circuits of commit 6a98dd7, 2026-12-24, with SIGNOFF PASS. The sampler and
+integrator 1 are their extracted layouts, every other block is its schematic. No mismatch was
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +78,10 @@ Every row held at every crossing. The worst value of each row and where it fell:
      - at least 45 degrees
      - 81.9
      - ff_cold_high
+   * - integrator1_gain
+     - at most 0.5%
+     - 0.191%
+     - ff_hot_low
    * - comparator_resolve
      - at most 20 ns
      - 3.03 ns
@@ -101,6 +106,22 @@ Every row held at every crossing. The worst value of each row and where it fell:
      - at most 32 cycles
      - 18 cycles
      - ff_cold_high
+   * - offset_untrimmed
+     - at most 12 mV
+     - 0.114 mV
+     - ff_hot_low
+   * - trim_max_step
+     - at most 0.8 mV
+     - 0.7879 mV
+     - ss_fast_passives
+   * - trim_monotonic
+     - at least 0
+     - 0.7804 mV
+     - ss_cold_high
+   * - trim_span
+     - at least 12 mV
+     - 12.159 mV
+     - ff_slow_passives
    * - test_input_isolation
      - at most 0.1 mV
      - 0.0000 mV
@@ -112,12 +133,15 @@ Every row held at every crossing. The worst value of each row and where it fell:
 
 As the review expected, fast, cold and high supply is the clock generator's tightest crossing, with
 the phase-line wiring in place (1.50 ns of non-overlap and 36.9 ns of comparator gap). The
-comparator is slowest with slow transistors at 1.08 V and 0 C, and the start-up takes longest with
-fast transistors.
+comparator is slowest with slow transistors at 1.08 V and 0 C, and the start-up takes longest, 18
+cycles, with fast transistors at 1.32 V.
 
-The test-mode bench reads its offsets at 27 C and 1.2 V at every corner, because test mode serves
-the tester's trim search, which runs there. Its crossings therefore change only the process and the
-passives, and ff_hot_low and ff_cold_high give the same figures as ff_hot in CI.
+The test-mode and trim benches read their offsets at fixed temperatures and supplies at every
+corner: test mode at 27 C and 1.2 V, where the tester's trim search runs, and the trim bench at 27
+C and 1.2 V for the steps and span and at 1.08 and 1.32 V, 0 C and 85 C for the untrimmed offset.
+Their crossings therefore change only the process and the passives. ff_hot_low and ff_cold_high
+give the same figures in both benches, and the test-mode figures at ss_cold_high equal those of
+CI's ss_cold.
 
-An earlier run of the first five blocks on the circuits of commit bd0f6ef (2026-12-23) held every
-row as well, with the comparator and start-up benches not yet run.
+An earlier run of the sampler, OTA, clock generator and test-mode benches on the circuits of commit
+bd0f6ef (2026-12-23) held every row as well.
