@@ -124,7 +124,9 @@ The 10 minutes aimed at for a density run on one thread, and the 45 minutes aime
 not met. In the CI run of commit 1c67c60, eight runs at a time on 8 cores, the density runs took
 19.7, 19.5, 19.6, 19.7 and 20.3 minutes at tt (inputs -0.3, -0.6, 0, 0.3 and 0.6 of full scale),
 25.5, 24.8, 26.3, 25.5 and 23.3 minutes at ss_cold and 19.8, 19.1, 19.9, 20.0 and 19.8 minutes at
-ff_hot, and CI took 76 minutes of wall time (588 minutes of CPU), inside CI's 120. A density run
+ff_hot, and CI took 76 minutes of wall time (588 minutes of CPU), inside CI's 120. The clean-clone
+CI run of commit 6195b4b, whose changes since 1c67c60 are only in the documents, the crossings
+configuration and the pending list, passed in 67 minutes of wall time. A density run
 alone at tt and 0.3 took 15.6 minutes with up to three other runs on the machine. The tries that
 brought it there, and those that lost decisions and were reverted, are in doc/design_notes.rst
 (Run time of the density run); the circuit has 289 MOS devices against the 200 planned.
