@@ -189,13 +189,23 @@ def density(parameters, vin_fs, code, start=32, length=256, seed=1):
     return estimators.triangular_density(bits, start, length)
 
 
-def tone_bins(count=2 ** 16, tones=8):
-    """Tone bins across the band, each prime to the record length, above the DC and window lobes."""
+def tone_bins(count=2 ** 16, tones=10):
+    """Odd tone bins spread across the band above the DC and window lobes, with bin 85 of 2^16
+    (332 Hz), whose third harmonic lands at the band edge."""
     resolution = CLOCK / count
     low = 2 * estimators.WINDOW_HALF_WIDTH + 2
     high = int(BAND / resolution) - estimators.WINDOW_HALF_WIDTH - 1
-    wanted = np.geomspace(low, high, tones)
-    return [int(bin_) | 1 for bin_ in np.round(wanted)]
+    wanted = np.geomspace(low, high, tones - 1)
+    bins = {int(bin_) | 1 for bin_ in np.round(wanted)} | {int(round(332 / resolution)) | 1}
+    return sorted(bins)
+
+
+def ntf_zero_hz(parameters):
+    """Frequency of the NTF zeros, the roots of (z - p1)(z - p2) + g a2 = 0; zero when they are real."""
+    leak1 = 1 - parameters.a1 / parameters.gain1
+    leak2 = 1 - parameters.a2 / parameters.gain2
+    roots = np.roots([1.0, -(leak1 + leak2), leak1 * leak2 + parameters.g * parameters.a2])
+    return float(abs(np.angle(roots[0])) * CLOCK / (2 * np.pi))
 
 
 def sndr(parameters, bin_, count=2 ** 16, level_dbfs=-3.0, seed=1, settle=1024):
@@ -214,3 +224,13 @@ def code_for(parameters):
     total = parameters.offset1 + parameters.comparator_share()
     best = min(range(CODES), key=lambda code: (abs(total + parameters.trim(code)), code))
     return best
+
+
+def sndr_sweep(parameters, count=2 ** 16, level_dbfs=-3.0):
+    """SNDR, largest |x1| and largest |x2| (V) for each tone of tone_bins, the k-th tone on noise
+    seed k + 1, one draw each."""
+    results = []
+    for index, bin_ in enumerate(tone_bins(count)):
+        sndr_db, x1, x2 = sndr(parameters, bin_, count, level_dbfs, seed=index + 1)
+        results.append((bin_, sndr_db, x1, x2))
+    return results
