@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow
 
 setup: build/.setup
 
@@ -47,6 +47,10 @@ build/layout/integrator1.gds: build/layout/integrator1.mag layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/integrator1_magic.gds $@
 
 # SWEEPS OUTSIDE CI
+# Stock OpenROAD flow of the trim logic, results in build/flow
+flow:
+	flow/run_trim_flow.sh build/flow
+
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout
 	signoff run signoff/crossings/kumsid_crossings.toml --out build/crossings

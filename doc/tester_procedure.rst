@@ -31,6 +31,10 @@ Every pin is driven as in normal operation:
    * - TRIM[4:0]
      - any code; the DAC takes CODE while TEST is high
 
+The logic does not synchronise its inputs. The tester must change RST_N, TEST and TRIM[4:0]
+between 0.1 and 0.4 of a clock period after CLK rises (0.4 to 1.6 us at 256 kHz), the window for
+which the routed logic is timed (flow/trim/constraint.sdc).
+
 Sequence
 --------
 
