@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kumsid import estimators, offset, sim, trim  # noqa: E402
+from kumsid import estimators, model, offset, sim, trim  # noqa: E402
 
 START, LENGTH = 32, 256
 RAMP, FIRST_EDGE = 2e-6, 2.5e-6
@@ -58,8 +58,8 @@ def main():
     # MODULATOR
     stop = FIRST_EDGE + (START + LENGTH + 1) * sim.PERIOD
     vectors = ["v(bit)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
-               "v(xdut.cp)", "v(xdut.cn)", "v(xdut.p1ab)"]
-    time, (bit, x1p, x1n, x2p, x2n, cp, cn, p1ab) = sim.transient(
+               "v(xdut.cp)", "v(xdut.cn)", "v(xdut.p1ab)", "v(vrefp)", "v(vrefn)"]
+    time, (bit, x1p, x1n, x2p, x2n, cp, cn, p1ab, vrefp, vrefn) = sim.transient(
         lambda options, delay, restart: modulator_circuit(header, netlist, vin_fs, code, options, delay, restart),
         folder, "modulator", stop, vectors, FIRST_EDGE, settled=RAMP, minutes=45, events=sim.PHASE_LINES,
         pacers=sim.DECISION_PACERS, check=lambda time, values: lost_decisions(time, values, vdd))
@@ -71,6 +71,19 @@ def main():
     estimate = estimators.triangular_density((levels > vdd / 2).astype(int), START, LENGTH)
     print(f"density_fs = {estimate:.5f}")
     print(f"error_pct = {estimators.density_error_pct(estimate, vin_fs):.4f}")
+
+    # MODEL AT THE SAME INPUT
+    # The reference is the time average of the pins over the counted cycles, which carries the drop of the
+    # divider's current through the 1 kOhm sources. a1, a2, g and the summer weights keep their
+    # design values, since at a DC input they move the density far less than the offset does.
+    counted = time >= start + START * sim.PERIOD
+    span = time[counted][-1] - time[counted][0]
+    reference = float(np.trapezoid(vrefp[counted] - vrefn[counted], time[counted])) / span / model.FULL_SCALE
+    parameters = model.Parameters(offset1=untrimmed, trim_step=step, reference=reference)
+    predicted = model.density(parameters, vin_fs, code, START, LENGTH)
+    print(f"model_reference = {reference:.5f}")
+    print(f"model_density_fs = {predicted:.5f}")
+    print(f"model_gap_pct = {100 * abs(predicted - estimate):.4f}")
 
     # DECISIONS
     errors, decisions, smallest = sim.decision_errors(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd)
