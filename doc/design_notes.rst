@@ -498,3 +498,25 @@ SNDR window leakage
    A 4-term Blackman-Harris window read 88 dB for tones of a known 92 dB SNR (2^16 points, 1 kHz
    band), because its sidelobes leaked the tone into the band. The estimator uses a 7-term window
    and takes the main lobe as +-7 bins, so a tone must lie above 55 Hz at 2^16 points.
+
+Model and trim logic
+--------------------
+
+Trim threshold at the review's offset
+   With the design step of 0.787 mV, an untrimmed offset of +0.388 mV leaves only -5.5 uV at
+   code 15, so a search without the half-step shift still ends on code 14 only because its count
+   reads 2^19 + 1. The pytest cases of the search therefore also run offsets of +0.6 and -0.2 mV,
+   where the two thresholds give clearly different codes, and the logic's bench has a crafted
+   bitstream whose counts fall exactly on the threshold and one below it.
+
+Trim flow pins
+   With the stock pin placement the flow put CLK on Metal3 at the right edge, within spacing of
+   the power ring's via stacks, and detailed routing took 248 s to clear it on a stand-in module.
+   The pins are kept to the top and bottom edges (PLACE_PINS_ARGS), which routes in about 75 s
+   with no violation.
+
+Comparator offset for the model (open)
+   The comparator-offset deck that the model bench and the trimmed offset need stops with an
+   ngspice error at tt (signoff sim of the model bench in the working tree, not committed), after
+   integrator 1, integrator 2, both OTA gains and the summer weights had been read. Its cause has
+   not been found, so the model bench, the SNDR row and offset_trimmed stay pending.

@@ -23,7 +23,10 @@ Plan review
        SNDR row fails with circuit noise at ff_hot.
      - serious
      - Two NTF zeros near 700 Hz through g = 7.6e-4 from x2 into integrator 1 (2.28 fF against 3 pF).
-     - Not yet. The g path is in integrator 1, but the model and its SNDR bench are not built.
+     - pytest cases on the model (tests/test_model.py) put the NTF zeros and the notch of a
+       simulated spectrum at 701 Hz and sweep ten -3 dBFS tones, bin 85 of 2^16 among them. The
+       SNDR row is not covered yet, because the model bench that measures the parameters does not
+       run (its comparator-offset deck fails in ngspice).
    * - DR2
      - With a1 = a2 = 1/2 a -3 dBFS tone drives OTA 2 to 0.906 V at ss_cold.
      - serious
@@ -43,8 +46,10 @@ Plan review
      - A sign-only search ends a full step away; cycles counted during start-up can flip the MSB.
      - serious
      - Nearest-code rule with a half-step threshold, the same in model and logic.
-     - The nearest-code rule is product code with pytest cases at +-0.388 mV and +-11.9 mV. The search
-       logic and its bench are not built yet.
+     - The trim logic's Icarus bench (row trim_logic_bench) replays model bitstreams at +-0.388 mV,
+       +-11.9 mV, either side of each code boundary and with a reset in mid-search, against the
+       same search in Python (tests/test_search.py). The planted threshold fault gave 36 failing
+       cases on a patched copy; the fault check of signoff run has not run on it yet.
    * - DR5
      - The density row had no way to apply a trim code.
      - serious
@@ -100,7 +105,9 @@ Plan review
      - The trim divider's current through the 1 kOhm references is a 0.17% gain error.
      - minor
      - The benches feed the references through 1 kOhm, so the transistor figures carry it.
-     - Not yet in the model, which is not built.
+     - The density bench gives the model the time average of the reference pins from its own
+       run (0.99845 of full scale at tt, input 0.6, one signoff sim run on the schematic with the
+       extracted core), and prints model_gap_pct (row model_agreement).
 
 Second reading
 --------------
@@ -122,7 +129,8 @@ Second reading
        capacitors sample an internal 0.6 V node (VCM from the reference divider) through their own
        switches.
      - Testmode bench: input_leak_mv with the pins driven to half scale, and test_shift_mv between the
-       two modes. The trim logic with TEST on transistors is not built yet.
+       two modes. A whole-modulator run with TEST = 1 and the trim logic in Icarus through d_cosim
+       (benches/cosim.py) is in the working tree but not committed, so nothing in CI covers it.
    * - R2
      - A start-up that sticks at a rail passes a row measured against the run's own final value.
      - serious
@@ -222,3 +230,19 @@ V10 to V12 are rules of the model and are covered with it.
        not the 10 aimed at; that CI run took 76 minutes, not the 45 aimed at (design notes).
      - Row density_decisions at every corner and input, and CI's recorded time in the README. The
        10-minute and 45-minute targets are not met.
+   * - V10
+     - .noise on OTA 1 with a floating summing node rises as 1/f^2 from gate-leakage shot noise.
+     - serious
+     - The OTA 1 noise deck holds the inputs on 1 F, so the leakage current stays out (make noise).
+     - Nothing yet. The model's noise terms are to come from the model bench, which does not run.
+   * - V11
+     - A comparator offset reaches the input through x2 and g, which integrator 1 readings never see.
+     - minor
+     - The model carries the comparator offset (comparator_share, checked against a 2^17-cycle loop
+       run in tests/test_model.py).
+     - Nothing yet on transistors. The comparator-offset bench for the trim bench does not run.
+   * - V12
+     - One 2^16-sample record scatters the SNDR by about 0.6 dB.
+     - minor
+     - One noise draw a tone, seed k + 1 for the k-th of ten tones, the worst tone taken.
+     - kumsid/model.py (sndr_sweep). No SNDR figure exists yet.
