@@ -10,7 +10,11 @@ the power manager of an AI accelerator: 78 dB SNDR in a 1 kHz band at under 18 u
 This is release 0.2: the whole modulator on transistors at every corner and over the fixed-seed
 mismatch set, with its core drawn. Both samplers and integrator 1 (with OTA 1 and its
 common-centroid capacitor array) are laid out in Magic, clean in DRC and LVS, and every bench that
-contains them simulates their extracted netlists.
+contains them simulates their extracted netlists. Release 0.3 is under way: the behavioural
+model (kumsid/model.py), the trim search in SystemVerilog (rtl/kumsid_trim.sv) with its Icarus
+bench and the stock OpenROAD flow, and the tester procedure (doc/tester_procedure.rst) are in.
+The model's own bench, the SNDR row, the trimmed offset and the datasheet are not
+(signoff/pending).
 
 ## Block diagram
 
@@ -65,17 +69,22 @@ which the integrator reads, spread about 0.45% sigma over the 16 seeds (doc/desi
 | TRIM[4:0] | in | trim code, offset binary (0 is -12 mV, 31 is +12 mV) |
 | BIT | out | bitstream, valid from P2 to the next P2 |
 
-The trim search logic (RST_N, CODE[4:0], DONE) is not built in this release. The sampler cell keeps
+The trim search logic (rtl/kumsid_trim.sv, with RST_N, CODE[4:0] and DONE) is synthesised and routed
+on its own. Its tie-in to the analog top, where its DAC[4:0] output drives the trim DAC in test
+mode, is not drawn yet, so the whole-modulator benches drive TRIM[4:0] directly. The sampler cell keeps
 a CK pin, which its devices no longer use since the recharge switch moved to CKB.
 
 ## Results
 
-No figure here comes from a model. The sampler and integrator 1 are their extracted layouts in
+No figure here comes from the model alone; the model row compares it with the transistors. The sampler and integrator 1 are their extracted layouts in
 every bench that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic.
 Every other block is its schematic with estimated wire loads (signoff's table lists the
 whole-circuit rows as "met on the schematic"). No mismatch was simulated unless a row says so. Every
 figure below comes from the clean-clone CI run of commit 1c67c60 (2026-12-24), unless its row
-names another run.
+names another run. The clean-clone CI run of commit af1dbe4 gave the same worst figure (its report.json)
+for every row that both runs judged; the rows marked af1dbe4 are new in it. The model row compares the model's
+density, with the offset, trim step and reference that each density run reads, against that
+run's transistors.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -101,6 +110,11 @@ names another run.
 | test-mode shift of the offset | at most 0.1 mV | 0.024 mV | 0.017 mV | 0.064 mV |
 | test-mode leak from the driven inputs | at most 0.1 mV | 0 | 0 | 0 |
 | integrator 1 a1 error, extracted | at most 0.5% | 0.160% | 0.149% | 0.191% |
+| model against transistors, density runs, worst of 5 inputs (af1dbe4) | at most 1% of full scale | 0.024% | 0.024% | 0.037% |
+| trim logic bench failures, 69 cases (af1dbe4, Icarus) | 0 | 0 | | |
+| trim logic outputs unknown after reset (af1dbe4, Icarus) | 0 | 0 | | |
+| trim logic routing and antenna violations (af1dbe4, OpenROAD) | 0 | 0 | | |
+| trim logic setup and hold slack, 5% derate, worse of slow and fast (af1dbe4) | at least 0 | 389.7 ns, 0.187 ns | | |
 
 The untrimmed offset of each mismatch seed, the worst of its five conditions (27 C at 1.08, 1.2
 and 1.32 V, 0 C and 85 C at 1.2 V), in mV, from the same run:
@@ -126,7 +140,9 @@ not met. In the CI run of commit 1c67c60, eight runs at a time on 8 cores, the d
 25.5, 24.8, 26.3, 25.5 and 23.3 minutes at ss_cold and 19.8, 19.1, 19.9, 20.0 and 19.8 minutes at
 ff_hot, and CI took 76 minutes of wall time (588 minutes of CPU), inside CI's 120. The clean-clone
 CI run of commit 6195b4b, whose changes since 1c67c60 are only in the documents, the crossings
-configuration and the pending list, passed in 67 minutes of wall time. A density run
+configuration and the pending list, passed in 67 minutes of wall time. The clean-clone CI run
+of commit af1dbe4, which adds the trim logic's bench and flow and the model comparison, passed
+in 73 minutes of wall time (569 minutes of CPU). A density run
 alone at tt and 0.3 took 15.6 minutes with up to three other runs on the machine. The tries that
 brought it there, and those that lost decisions and were reverted, are in doc/design_notes.rst
 (Run time of the density run); the circuit has 289 MOS devices against the 200 planned.
@@ -156,6 +172,7 @@ outside CI and record their results in doc/:
 | `make pictures` | doc/layout_sampler.png and doc/layout_integrator1.png from the drawn GDS | |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.rst |
 | `make noise` | OTA 1 noise by device from .noise, an estimate | doc/design_notes.rst |
+| `make flow` | the stock OpenROAD flow on the trim logic, into build/flow | |
 
 ## Layout of the repository
 
@@ -164,7 +181,9 @@ outside CI and record their results in doc/:
 | circuits/ | one hand-written SPICE subcircuit a block |
 | layout/ | one Magic Tcl script a drawn block, and the GDS step that adds rppd's EXTBlock layer |
 | benches/ | ngspice decks and the Python command benches |
-| kumsid/ | measurement code (estimators, offset readings, trim code) |
+| kumsid/ | measurement code (estimators, offset readings, trim code), the model and the trim search |
+| rtl/ | the trim search logic in SystemVerilog |
+| flow/ | the OpenROAD flow files and script of the trim logic |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
 | tools/ | generators of committed data (gm/ID curves, layout pictures, the OTA 1 noise table) |
