@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim
 
 setup: build/.setup
 
@@ -50,6 +50,10 @@ build/layout/integrator1.gds: build/layout/integrator1.mag layout/extblock.py
 # Stock OpenROAD flow of the trim logic, results in build/flow
 flow:
 	flow/run_trim_flow.sh build/flow
+
+# Whole modulator in test mode with the trim logic in Icarus through d_cosim
+cosim: setup layout
+	signoff sim signoff/kumsid.toml cosim --corner tt
 
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kumsid import offset, sim  # noqa: E402
+from kumsid import model, offset, parameters, search, sim  # noqa: E402
 
 # Trim is set at 27 C and 1.2 V, then held at the ends of the supply and temperature ranges. One
 # cycle of every code reads the tree's output VT, and codes 0 and 31 give the span. Codes 15 and 16
@@ -13,7 +13,7 @@ from kumsid import offset, sim  # noqa: E402
 SWEEP = [(27, 1.2, code, "probe") for code in offset.sweep_order()]
 MIDDLE = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
 POINTS = [*SWEEP, (27, 1.2, 0), (27, 1.2, 31), *MIDDLE,
-          (27, 1.08, 16), (27, 1.32, 16), (0, 1.2, 16), (85, 1.2, 16)]
+          (27, 1.08, 16), (27, 1.32, 16), (0, 1.2, 16), (85, 1.2, 16), (0, 1.08, 16), (85, 1.32, 16)]
 CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 and not label]
 
 
@@ -57,6 +57,29 @@ def main():
     centre = (high + low) / 2
     reach = min(found[(27, 1.2, 31)] - centre, centre - found[(27, 1.2, 0)])
     print(f"span_mv = {reach * 1e3:.4f}")
+
+    # SEARCH AT 27 C AND 1.2 V
+    # The comparator's offset reaches the input through x2 and g; it is read once, at 27 C and
+    # 1.2 V, and its share is carried to the other conditions unchanged.
+    header, netlist, folder = sim.environment()
+    comparator = parameters.comparator_offset(header, netlist, folder / "comparator", temp=27, vdd=1.2)
+    levels = tuple(scale * (level - middle) for level in levels)
+    loop = model.Parameters(offset1=high - half_step, comparator_offset=comparator, trim_levels=levels)
+    code = search.search(model.Loop(loop, seed=1)).code
+    share = loop.comparator_share()
+    print(f"comparator_offset_mv = {comparator * 1e3:.4f}")
+    print(f"comparator_share_mv = {share * 1e3:.4f}")
+    print(f"trim_code = {code}")
+
+    # TRIMMED OFFSET
+    worst = 0.0
+    for temp, vdd in CONDITIONS:
+        untrimmed = (high if (temp, vdd) == (27, 1.2) else found[(temp, vdd, 16)]) - half_step
+        left = untrimmed + share + loop.trim(code)
+        label = f"{temp:g}c_{vdd:g}v".replace(".", "p")
+        print(f"trimmed_{label}_mv = {left * 1e3:.4f}")
+        worst = max(worst, abs(left))
+    print(f"offset_mv = {worst * 1e3:.4f}")
 
 
 if __name__ == "__main__":
