@@ -15,8 +15,11 @@ XMBPN BP P1 X1P VSS sg13_lv_nmos w=0.5u l=0.13u
 XMBPP BP P1B X1P VDD sg13_lv_pmos w=0.5u l=0.13u
 XMBNN BN P1 X1N VSS sg13_lv_nmos w=0.5u l=0.13u
 XMBNP BN P1B X1N VDD sg13_lv_pmos w=0.5u l=0.13u
-* Shorting the bottom plates passes only x1 to Ci2, never its common mode
-XMBS BP P2 BN VSS sg13_lv_nmos w=0.5u l=0.13u
+* Both bottom plates go to VOCM in P2, so the common mode that Cs2 brings to the summing nodes
+* is VCMI each cycle. A plain short of the two plates left that common mode floating on leakage alone,
+* and at ss, 0 C it stayed at the 0.6 V of the supply ramp, which starves OTA 2's input pair.
+XMBP BP P2 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u
+XMBN BN P2 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * TOP-PLATE SWITCHES
 XMTP TP P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u
