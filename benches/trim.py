@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kumsid import model, offset, parameters, search, sim  # noqa: E402
+from kumsid import model, offset, parameters, search, sim, trim  # noqa: E402
 
 # Trim is set at 27 C and 1.2 V, then held at the ends of the supply and temperature ranges. One
 # cycle of every code reads the tree's output VT, and codes 0 and 31 give the span. Codes 15 and 16
@@ -15,6 +15,10 @@ MIDDLE = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "a
 POINTS = [*SWEEP, (27, 1.2, 0), (27, 1.2, 31), *MIDDLE,
           (27, 1.08, 16), (27, 1.32, 16), (0, 1.2, 16), (85, 1.2, 16), (0, 1.08, 16), (85, 1.32, 16)]
 CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 and not label]
+
+
+def label(temp, vdd):
+    return f"{temp:g}c_{vdd:g}v".replace(".", "p")
 
 
 def main():
@@ -30,26 +34,24 @@ def main():
     low = (found[(27, 1.2, 15)] + found[(27, 1.2, 15, "again")]) / 2
     half_step = (high - low) / 2
     print(f"trim_step_mv = {2 * half_step * 1e3:.4f}")
-    worst = 0.0
-    for temp, vdd in CONDITIONS:
-        untrimmed = (high if (temp, vdd) == (27, 1.2) else found[(temp, vdd, 16)]) - half_step
-        label = f"{temp:g}c_{vdd:g}v".replace(".", "p")
-        print(f"untrimmed_{label}_mv = {untrimmed * 1e3:.4f}")
-        worst = max(worst, abs(untrimmed))
-    print(f"untrimmed_mv = {worst * 1e3:.4f}")
+    untrimmed = {(temp, vdd): (high if (temp, vdd) == (27, 1.2) else found[(temp, vdd, 16)]) - half_step
+                 for temp, vdd in CONDITIONS}
+    for condition, value in untrimmed.items():
+        print(f"untrimmed_{label(*condition)}_mv = {value * 1e3:.4f}")
+    print(f"untrimmed_mv = {max(abs(value) for value in untrimmed.values()) * 1e3:.4f}")
 
     # TRIM STEPS
     # Every code's trim is the tree's output for that code against the middle, scaled by the span that
     # the integrator reads between codes 0 and 31. The step between codes 15 and 16, where every
     # switch of the tree changes, is the integrator's own reading.
-    levels = np.array([found[point][0] for point in sorted(SWEEP, key=lambda point: point[2])])
+    taps = np.array([found[point][0] for point in sorted(SWEEP, key=lambda point: point[2])])
     span = found[(27, 1.2, 31)] - found[(27, 1.2, 0)]
-    scale = span / (levels[31] - levels[0])
-    steps = scale * np.diff(levels)
+    scale = span / (taps[31] - taps[0])
+    steps = scale * np.diff(taps)
     steps[15] = 2 * half_step
-    middle = (levels[15] + levels[16]) / 2
+    middle = (taps[15] + taps[16]) / 2
     for code in range(32):
-        print(f"trim_code{code}_mv = {scale * (levels[code] - middle) * 1e3:.4f}")
+        print(f"trim_code{code}_mv = {scale * (taps[code] - middle) * 1e3:.4f}")
     print(f"max_step_mv = {steps.max() * 1e3:.4f}")
     print(f"min_step_mv = {steps.min() * 1e3:.4f}")
 
@@ -63,8 +65,8 @@ def main():
     # 1.2 V, and its share is carried to the other conditions unchanged.
     header, netlist, folder = sim.environment()
     comparator = parameters.comparator_offset(header, netlist, folder / "comparator", temp=27, vdd=1.2)
-    levels = tuple(scale * (level - middle) for level in levels)
-    loop = model.Parameters(offset1=high - half_step, comparator_offset=comparator, trim_levels=levels)
+    trims = tuple(scale * (tap - middle) for tap in taps)
+    loop = model.Parameters(offset1=high - half_step, comparator_offset=comparator, trim_levels=trims)
     code = search.search(model.Loop(loop, seed=1)).code
     share = loop.comparator_share()
     print(f"comparator_offset_mv = {comparator * 1e3:.4f}")
@@ -72,13 +74,9 @@ def main():
     print(f"trim_code = {code}")
 
     # TRIMMED OFFSET
-    worst = 0.0
-    for temp, vdd in CONDITIONS:
-        untrimmed = (high if (temp, vdd) == (27, 1.2) else found[(temp, vdd, 16)]) - half_step
-        left = untrimmed + share + loop.trim(code)
-        label = f"{temp:g}c_{vdd:g}v".replace(".", "p")
-        print(f"trimmed_{label}_mv = {left * 1e3:.4f}")
-        worst = max(worst, abs(left))
+    left, worst = trim.held_residuals(untrimmed, share, loop.trim(code))
+    for condition, value in left.items():
+        print(f"trimmed_{label(*condition)}_mv = {value * 1e3:.4f}")
     print(f"offset_mv = {worst * 1e3:.4f}")
 
 

@@ -34,7 +34,8 @@ class Parameters:
     trim_levels: tuple = ()            # V at the input for each code, where measured
     noise1: float = 0.0                # V rms a cycle at the input: kT/C and OTA 1 thermal
     flicker1: float = 0.0              # V^2 of OTA 1 1/f noise at the input, S(f) = flicker1 / f
-    noise2: float = 0.0                # V rms a cycle at the input of integrator 2
+    noise2: float = 0.0                # V rms a cycle at the input of integrator 2: kT/C and OTA 2 thermal
+    flicker2: float = 0.0              # V^2 of OTA 2 1/f noise at the input of integrator 2
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -48,7 +49,7 @@ class Parameters:
         for name in ("a1", "a2", "c1", "c2", "gain1", "gain2", "reference", "summer_gain", "trim_step"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name}: {getattr(self, name)} must be positive")
-        for name in ("noise1", "flicker1", "noise2"):
+        for name in ("noise1", "flicker1", "noise2", "flicker2"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name}: {getattr(self, name)} must not be negative")
 
@@ -118,7 +119,7 @@ class Loop:
 
         v[n]    = sign(u[n] + c1 x1[n] + c2 x2[n] + comparator offset)
         x1[n+1] = p1 x1[n] + a1 (u[n] + offset1 + trim + noise - reference v[n]) - g x2[n]
-        x2[n+1] = p2 x2[n] + a2 (x1[n] + noise2)
+        x2[n+1] = p2 x2[n] + a2 (x1[n] + noise2 + flicker2)
 
     with p = 1 - a / A for OTA gain A. The state and the noise generators carry over between calls,
     so that a search can change the code between them."""
@@ -132,20 +133,22 @@ class Loop:
         self.generator = np.random.default_rng(seed)
         rho = np.exp(-2 * np.pi * FLICKER_CORNERS / CLOCK)
         self._rho = rho
-        self._flicker_state = np.zeros(rho.size)
-        # Each corner's share puts S(f) = flicker1 / f at its sum (see the pytest cases)
+        self._flicker_state = {"flicker1": np.zeros(rho.size), "flicker2": np.zeros(rho.size)}
+        # Each corner's share puts S(f) = coefficient / f at its sum (see the pytest cases)
         spacing = 0.5
-        alpha = 4 * np.pi * math.log(10) * parameters.flicker1 / (CLOCK / spacing)
-        self._flicker_sigma = np.sqrt(alpha * FLICKER_CORNERS)
+        self._flicker_unit = np.sqrt(4 * np.pi * math.log(10) / (CLOCK / spacing) * FLICKER_CORNERS)
 
-    def _flicker(self, count):
-        if self.parameters.flicker1 == 0:
+    def _flicker(self, count, name="flicker1"):
+        coefficient = getattr(self.parameters, name)
+        if coefficient == 0:
             return np.zeros(count)
-        white = self.generator.standard_normal((self._rho.size, count)) * self._flicker_sigma[:, None]
+        sigma = math.sqrt(coefficient) * self._flicker_unit
+        white = self.generator.standard_normal((self._rho.size, count)) * sigma[:, None]
+        state = self._flicker_state[name]
         total = np.zeros(count)
         for row, rho in enumerate(self._rho):
-            out, state = signal.lfilter([1.0], [1.0, -rho], white[row], zi=[self._flicker_state[row] * rho])
-            self._flicker_state[row] = out[-1]
+            out, _ = signal.lfilter([1.0], [1.0, -rho], white[row], zi=[state[row] * rho])
+            state[row] = out[-1]
             total += out
         return total
 
@@ -157,7 +160,7 @@ class Loop:
             raise ValueError("u: expected a 1-D record of finite input samples")
         count = u.size
         noise = (self.generator.standard_normal(count) * p.noise1 + self._flicker(count)) / FULL_SCALE
-        noise2 = self.generator.standard_normal(count) * p.noise2 / FULL_SCALE
+        noise2 = (self.generator.standard_normal(count) * p.noise2 + self._flicker(count, "flicker2")) / FULL_SCALE
         shift = (p.offset1 + p.trim(code)) / FULL_SCALE
         comparator = p.comparator_offset / p.summer_gain / FULL_SCALE
         leak1 = 1 - p.a1 / p.gain1

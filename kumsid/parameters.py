@@ -608,31 +608,37 @@ def comparator_offset(header, netlist, folder, temp=None, vdd=None):
     return threshold(read_decisions(log))
 
 
-def ota1_noise(header, netlist, folder, temp=None, vdd=None):
-    """.noise estimates of OTA 1 (schematic) in its integrating phase, referred to the modulator
-    input: the thermal part in V rms a cycle and flicker1 in V^2.
+def ota_noise(header, netlist, folder, cell, temp=None, vdd=None):
+    """.noise estimates of an OTA schematic (ota1 or ota2) in its integrating phase, referred to its
+    integrator's input: the thermal part in V rms a cycle and the 1/f coefficient in V^2.
 
-    The charge that Cs1 and the other top-plate capacitance Cp leave on Ci1 when P2 ends is short by
-    (Cs1 + Cp) v, where v is the summing node's noise, so x1 errs by (Cs1 + Cp) v / Ci1, which is
-    referred to the input through a1 = Cs1 / Ci1 as (Cs1 + Cp) / Cs1 times v. The thermal v is the
-    summing node's noise from OTA 1's thermal sources, integrated over frequency in the closed loop of
-    P2. The flicker v is OTA 1's input-referred 1/f density with its inputs on 1 F, as
-    tools/ota1_noise.py holds them, fitted between 30 Hz and 1 kHz."""
+    The charge that Cs and the other top-plate capacitance Cp leave on Ci when P2 ends is short by
+    (Cs + Cp) v, where v is the summing node's noise, so the output errs by (Cs + Cp) v / Ci, which is
+    referred to the input through a = Cs / Ci as (Cs + Cp) / Cs times v. The thermal v is the summing
+    node's noise from the OTA's thermal sources, integrated over frequency in the closed loop of P2.
+    The flicker v is the OTA's input-referred 1/f density with its inputs on 1 F, as
+    tools/ota1_noise.py holds them, fitted between 30 Hz and 1 kHz. On 1 F the gate-leakage shot noise
+    of the input pair adds nothing, where an open summing node would turn it into a 1/f^2 rise."""
     found = capacitors(header, netlist)
-    sampling = found["cs1"] + found["trim"] + found["g"] + found["parasitic"]
-    referral = sampling / found["cs1"]
-    devices = _mos_devices(netlist, "ota1")
+    if cell == "ota1":
+        feedback, sampling, input_capacitor = found["ci1"], found["cs1"] + found["trim"] + found["g"] + found["parasitic"], found["cs1"]
+    elif cell == "ota2":
+        feedback, sampling, input_capacitor = found["ci2"], found["cs2"], found["cs2"]
+    else:
+        raise ValueError(f"ota_noise: {cell} is not ota1 or ota2")
+    referral = sampling / input_capacitor
+    devices = _mos_devices(netlist, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     common = ["VDD VDD 0 {vdd}", "IBIAS 0 IBIAS 1u", "RBIAS 0 IBIAS 10Meg", "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
               "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VVCMI VCMI 0 0.35", "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}",
-              "XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 VBP VBN VCP VCN ota1",
+              f"XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 VBP VBN VCP VCN {cell}",
               "EFBP FEEDP VCMI OUTN VOCM 1", "EFBN FEEDN VCMI OUTP VOCM 1",
               "ECMP CMHALF VBP OUTP VOCM 0.5", "ECMN FEEDCM CMHALF OUTN VOCM 0.5", "LCM XOTA.CMFB FEEDCM 1e12"]
     options = ".options method=gear reltol=1e-4 rshunt=1e12"
 
     # INPUT-REFERRED FLICKER
-    text = _head(header, netlist, "OTA 1 input-referred noise in P2", options) + common
+    text = _head(header, netlist, f"{cell} input-referred noise in P2", options) + common
     text += ["VNOISE INP BASEP DC 0 AC 1", "CBP BASEP 0 1", "CBN INN 0 1", "LFBP BASEP FEEDP 1e12", "LFBN INN FEEDN 1e12",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *_conditions(temp, vdd),
              "noise v(outp,outn) vnoise dec 20 1 100k 1", "setplot noise1",
@@ -645,8 +651,8 @@ def ota1_noise(header, netlist, folder, temp=None, vdd=None):
     # CLOSED-LOOP THERMAL
     # The summing nodes float above 1 Hz, so the 1e12 H paths only set the operating point
     vectors = [f"onoise_n.xota.{name}.n{kind}_{source}" for name, kind in devices for source in THERMAL_SOURCES]
-    text = _head(header, netlist, "OTA 1 thermal noise on the summing node in P2", options) + common
-    text += [f"CIP SUMP OUTN {found['ci1']:.6e}", f"CIN SUMN OUTP {found['ci1']:.6e}",
+    text = _head(header, netlist, f"{cell} thermal noise on the summing node in P2", options) + common
+    text += [f"CIP SUMP OUTN {feedback:.6e}", f"CIN SUMN OUTP {feedback:.6e}",
              f"CSP SUMP VCMI {sampling:.6e}", f"CSN SUMN VCMI {sampling:.6e}",
              f"CWP OUTP 0 {WIRE_LOAD:g}", f"CWN OUTN 0 {WIRE_LOAD:g}",
              "VIP INP SUMP 0", "VIN INN SUMN 0", "LFBP SUMP FEEDP 1e12", "LFBN SUMN FEEDN 1e12",
@@ -659,7 +665,7 @@ def ota1_noise(header, netlist, folder, temp=None, vdd=None):
     sim.run("\n".join(text), folder, "thermal", 5)
     table = read_table(folder / "thermal.txt")
     thermal = referral * math.sqrt(integrated(table["frequency"], table["thermal"]))
-    return {"thermal": thermal, "flicker1": referral ** 2 * coefficient}
+    return {"thermal": thermal, "flicker": referral ** 2 * coefficient}
 
 
 def _mos_devices(netlist, cell):
@@ -696,8 +702,10 @@ def measure(header, netlist, folder):
     gain2 = timed("ota2", ota_gain, "ota2")
     weights = timed("summer", summer)
     comparator = timed("comparator", comparator_offset)
-    noise = timed("noise", ota1_noise)
+    noise1 = timed("noise1", ota_noise, "ota1")
+    noise2 = timed("noise2", ota_noise, "ota2")
     sampled1, sampled2 = sampled_noise(header, netlist)
     return {**first, "a2": second, "gain1": gain1, "gain2": gain2, **weights,
             "offset1": 0.0, "comparator_offset": comparator, "trim_step": model.Parameters().trim_step,
-            "noise1": math.hypot(sampled1, noise["thermal"]), "flicker1": noise["flicker1"], "noise2": sampled2}
+            "noise1": math.hypot(sampled1, noise1["thermal"]), "flicker1": noise1["flicker"],
+            "noise2": math.hypot(sampled2, noise2["thermal"]), "flicker2": noise2["flicker"]}

@@ -89,16 +89,27 @@ def test_code_levels_follow_the_measured_table():
 
 # NOISE GENERATOR
 
-def test_flicker_sequence_has_the_asked_density():
+@pytest.mark.parametrize("name", ["flicker1", "flicker2"])
+def test_flicker_sequence_has_the_asked_density(name):
     flicker = 1e-10
-    loop = model.Loop(dataclasses.replace(IDEAL, flicker1=flicker), seed=5)
+    loop = model.Loop(dataclasses.replace(IDEAL, **{name: flicker}), seed=5)
     count = 2 ** 18
-    samples = loop._flicker(count)
+    samples = loop._flicker(count, name)
     power = np.abs(np.fft.rfft(samples * np.hanning(count))) ** 2 / (np.sum(np.hanning(count) ** 2) * model.CLOCK / 2)
     frequency = np.fft.rfftfreq(count, 1 / model.CLOCK)
     inside = (frequency >= 10) & (frequency <= 1e3)
     band_power = np.sum(power[inside]) * model.CLOCK / count
     assert band_power == pytest.approx(flicker * math.log(100), rel=0.2)
+
+
+def test_second_integrator_flicker_is_shaped_by_the_first():
+    # The same 1/f density at integrator 2's input costs far less than at the modulator input
+    level = 4e-10
+    first = model.sndr(dataclasses.replace(IDEAL, flicker1=level), 85)[0]
+    second = model.sndr(dataclasses.replace(IDEAL, flicker2=level), 85)[0]
+    quiet = model.sndr(IDEAL, 85)[0]
+    assert first < quiet - 3
+    assert second > first + 3
 
 
 def test_sampled_noise_of_one_picofarad():

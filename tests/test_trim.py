@@ -184,3 +184,25 @@ def test_readings_that_never_agree_fail():
     reads = {"x": FakeReading(1.0, ("a", "c"), then="b"), "y": FakeReading(2.0, ("b",), then="c")}
     with pytest.raises(sim.SimulationError):
         offset.alike(reads, "a", rounds=3)
+
+
+# HELD RESIDUALS
+
+def test_held_residuals_add_share_and_trim():
+    left, worst = trim.held_residuals({(27, 1.2): 0.40e-3, (85, 1.32): 0.90e-3}, -0.01e-3, -0.39e-3)
+    assert left[(27, 1.2)] == pytest.approx(0.0)
+    assert left[(85, 1.32)] == pytest.approx(0.50e-3)
+    assert worst == pytest.approx(0.50e-3)
+
+
+@pytest.mark.parametrize("first, second", [(-0.7e-3, 0.2e-3), (0.2e-3, -0.7e-3)])
+def test_held_residuals_take_the_largest_magnitude_in_either_order(first, second):
+    _, worst = trim.held_residuals({(0, 1.08): first, (85, 1.32): second}, 0.0, 0.0)
+    assert worst == pytest.approx(0.7e-3)
+
+
+@pytest.mark.parametrize("untrimmed, share, step", [({}, 0.0, 0.0), ({(0, 1.2): float("nan")}, 0.0, 0.0),
+                                                    ({(0, 1.2): 1e-3}, None, 0.0), ({(0, 1.2): "1e-3"}, 0.0, 0.0)])
+def test_held_residuals_fail_on_garbled_inputs(untrimmed, share, step):
+    with pytest.raises(ValueError):
+        trim.held_residuals(untrimmed, share, step)
