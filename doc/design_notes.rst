@@ -515,8 +515,31 @@ Trim flow pins
    The pins are kept to the top and bottom edges (PLACE_PINS_ARGS), which routes in about 75 s
    with no violation.
 
-Comparator offset for the model (open)
-   The comparator-offset deck that the model bench and the trimmed offset need stops with an
-   ngspice error at tt (signoff sim of the model bench in the working tree, not committed), after
-   integrator 1, integrator 2, both OTA gains and the summer weights had been read. Its cause has
-   not been found, so the model bench, the SNDR row and offset_trimmed stay pending.
+Comparator offset for the model
+   The comparator-offset deck had stopped with an ngspice error at tt in an earlier, uncommitted
+   version of the model bench. The same deck (a bisection on u in one ngspice run, 14 steps over
+   +-0.6 V of u, about 4 uV at the comparator input) ran through with no stop at tt, ss_cold and
+   ff_hot in the model bench of commit 8705481, and in the trim bench at tt with two mismatch
+   seeds (11 s a reading). The earlier stop was not seen again and its cause is not known. A
+   reading fails if any low decision lies above a high one, so a wrong decision can't pass as an
+   offset. With no mismatch it reads -0.17, -0.77 and -0.97 mV at tt, ss_cold and ff_hot. That is
+   the summer's own offset, which the reading includes. The two seeds at tt read -0.71 and
+   -1.34 mV, and through g that is 4 and 8 uV at the input.
+
+Integrator 2 summing nodes without a common mode
+   The model bench at ss_cold read a2 = 0.043 against 0.39. x2 moved by about 10 mV differential
+   a cycle where x1, held at 0.2 V differential, should move it by 78 mV. Integrator 2 shorted the bottom plates of Cs2 together in
+   P2, so the common-mode charge of the summing nodes had no path but leakage, and they held the
+   0.52 to 0.56 V that the supply ramp left on them. At ss, 0 C and 1.08 V that starves OTA 2's
+   PMOS input pair and its tail. At tt and ff_hot leakage had pulled the nodes low enough to
+   work. The bottom plates now go to VOCM in P2 (two NMOS switches), so each cycle brings the
+   summing nodes towards VCMI. The same deck then held the nodes at 0.35 V, each output moved
+   about 39 mV a cycle, and the model bench read a2 = 0.3904 at ss_cold (`signoff sim signoff/kumsid.toml model --corner
+   ss_cold --samples 0`, commit 671d1c1, extracted integrator 1). The density rows at ss_cold had
+   been met with the fault in.
+
+NTF zeros off their design frequency
+   The model bench reads g from integrator 1 at 8.97e-4, 7.82e-4 and 9.14e-4 at tt, ss_cold and
+   ff_hot (extracted, commit 8705481), against 7.6e-4 from 2.28 fF over 3 pF, so the NTF zeros lie
+   at 762, 712 and 770 Hz. The cause of the 18% excess at tt and ff_hot has not been found. Both
+   ends keep the zeros inside the upper half of the band, where the worst tone stays above 80 dB.

@@ -25,8 +25,8 @@ Plan review
      - Two NTF zeros near 700 Hz through g = 7.6e-4 from x2 into integrator 1 (2.28 fF against 3 pF).
      - pytest cases on the model (tests/test_model.py) put the NTF zeros and the notch of a
        simulated spectrum at 701 Hz and sweep ten -3 dBFS tones, bin 85 of 2^16 among them. The
-       SNDR row is not covered yet, because the model bench that measures the parameters does not
-       run (its comparator-offset deck fails in ngspice).
+       model bench measures g and the other parameters on transistors at every corner and holds
+       the worst tone to the SNDR row.
    * - DR2
      - With a1 = a2 = 1/2 a -3 dBFS tone drives OTA 2 to 0.906 V at ss_cold.
      - serious
@@ -48,8 +48,8 @@ Plan review
      - Nearest-code rule with a half-step threshold, the same in model and logic.
      - The trim logic's Icarus bench (row trim_logic_bench) replays model bitstreams at +-0.388 mV,
        +-11.9 mV, either side of each code boundary and with a reset in mid-search, against the
-       same search in Python (tests/test_search.py). The planted threshold fault gave 36 failing
-       cases on a patched copy; the fault check of signoff run has not run on it yet.
+       same search in Python (tests/test_search.py). The planted threshold fault is caught by that
+       bench in signoff run (36 failing cases in the CI run of commit af1dbe4).
    * - DR5
      - The density row had no way to apply a trim code.
      - serious
@@ -130,7 +130,7 @@ Second reading
        switches.
      - Testmode bench: input_leak_mv with the pins driven to half scale, and test_shift_mv between the
        two modes. A whole-modulator run with TEST = 1 and the trim logic in Icarus through d_cosim
-       (benches/cosim.py) is in the working tree but not committed, so nothing in CI covers it.
+       (benches/cosim.py, `make cosim`) is committed, but has no row and does not run in CI.
    * - R2
      - A start-up that sticks at a rail passes a row measured against the run's own final value.
      - serious
@@ -141,7 +141,9 @@ Second reading
      - The SNDR margin rests on the 2.28 fF g path, which no transistor figure checks.
      - serious
      - Measure signed g on integrator 1 at each corner and use it in the model.
-     - Not yet. It is a rule of the model bench, which is listed as pending.
+     - The model bench reads g signed on the extracted integrator 1 at every corner (x2 held at
+       plus and minus 0.2 V in two transients of one run). The planted crossed g path reads
+       g = -8.97e-4 at tt and fails the SNDR row at 73.95 dB.
    * - R4
      - Most trim codes are never simulated, so a wrong MSB weight passes every row.
      - serious
@@ -190,8 +192,8 @@ V10 to V12 are rules of the model and are covered with it.
      - The CMFB sources of OTA 1 gave as much flicker noise as the input pair.
      - serious
      - XM10 and XM11 at four times the area; device-by-device noise table in the design notes.
-     - `make noise` (an estimate from .noise, outside CI). The SNDR row that carries it waits for
-       the model.
+     - `make noise` (an estimate from .noise, outside CI), and the model bench's flicker1 at every
+       corner, which the SNDR row carries.
    * - V5
      - NMOS-only switches in the summer's x1 and x2 branches and the g path stall above 0.65 V at ss,
        0 C and 1.08 V.
@@ -207,13 +209,13 @@ V10 to V12 are rules of the model and are covered with it.
    * - V7
      - The trim was held at one extreme of supply or temperature at a time.
      - minor
-     - Not fixed in this release. The trim bench reads the five conditions of offset_untrimmed
-       (27 C at 1.08, 1.2 and 1.32 V, and 0 and 85 C at 1.2 V). The four combined extremes each
-       need a transient of their own from the ramp, 40% more trim time than CI's 45 minutes leave.
-     - Nothing yet. The combined extremes belong with the trimmed offset of release 0.3. The
-       readings at the other conditions also carry about 0.06 mV of the start-up tail of x1 after
-       their 20 cycles of settling (design notes, start-up drift), which the trimmed offset will
-       have to take out or hold within its budget.
+     - The trim bench adds the two combined extremes that matter for drift, 0 C at 1.08 V and
+       85 C at 1.32 V, each a transient of its own from the ramp, to its five earlier conditions.
+       The other two combinations are not read.
+     - The trim bench now reads 0 C at 1.08 V and 85 C at 1.32 V as well, and rows
+       offset_untrimmed and offset_trimmed take all seven conditions. The readings away from 27 C
+       and 1.2 V still carry about 0.06 mV of the start-up tail of x1 (design notes, start-up
+       drift), which is left inside the trimmed figure.
    * - V8
      - The comparator bench drove 200 fF through 100 kOhm and loaded D with 90 fF.
      - minor
@@ -233,16 +235,99 @@ V10 to V12 are rules of the model and are covered with it.
    * - V10
      - .noise on OTA 1 with a floating summing node rises as 1/f^2 from gate-leakage shot noise.
      - serious
-     - The OTA 1 noise deck holds the inputs on 1 F, so the leakage current stays out (make noise).
-     - Nothing yet. The model's noise terms are to come from the model bench, which does not run.
+     - The OTA noise decks hold the inputs on 1 F for the 1/f fit, and the closed-loop thermal
+       integral sums only the channel and series-resistance sources of each device, leaving out
+       the gate and junction shot-noise sources. In the loop the leakage is a common-mode shift
+       of i/(Cs fs), 0.68 mV for 174 pA on 1 pF at 256 kHz, not noise.
+     - Model bench at every corner (noise1, flicker1, noise2, flicker2, all .noise and kT/C
+       estimates), carried by the SNDR row.
    * - V11
      - A comparator offset reaches the input through x2 and g, which integrator 1 readings never see.
      - minor
      - The model carries the comparator offset (comparator_share, checked against a 2^17-cycle loop
        run in tests/test_model.py).
-     - Nothing yet on transistors. The comparator-offset bench for the trim bench does not run.
+     - The trim bench reads the comparator offset of every seed at every corner and adds its share
+       at the input to offset_trimmed (comparator_share_mv). The model bench carries it into the
+       SNDR row.
    * - V12
      - One 2^16-sample record scatters the SNDR by about 0.6 dB.
      - minor
      - One noise draw a tone, seed k + 1 for the k-th of ten tones, the worst tone taken.
-     - kumsid/model.py (sndr_sweep). No SNDR figure exists yet.
+     - kumsid/model.py (sndr_sweep). The model bench prints the record length, the number of tones
+       and every tone's SNDR, and the row takes the worst.
+
+Review of release 0.2
+---------------------
+
+The circuits, layouts, benches and documents of release 0.2 were read again and rerun on a copy,
+with a comparator-offset reading over four seeds and the CMFB sense switches at ss_cold and tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The CMFB sense switches of both OTAs, NMOS alone, stop conducting above 0.65 V at ss, 0 C,
+       1.08 V, so the common mode of x1 rises with its swing.
+     - serious
+     - W1_FIX
+     - W1_COVER
+   * - W2
+     - The top plates of Cs1 leave the drawn integrator 1 for the trim capacitors in the undrawn
+       trim DAC, with no wire estimate.
+     - serious
+     - W2_FIX
+     - W2_COVER
+   * - W3
+     - No transistor run swings the loop as a -3 dBFS tone does.
+     - minor
+     - A run of the whole modulator with a tone at ss_cold, outside CI.
+     - Nothing yet.
+   * - W4
+     - The density bench read its trim step from codes 15 and 16 once each, with the start-up drift
+       in it (0.712 mV at ss_cold).
+     - minor
+     - The density bench reads 15, 16, 16, 15 and takes the means, as the trim bench does.
+     - Density rows and model_agreement, which use that step and code.
+   * - W5
+     - The comparator offset, about 8 mV sigma over four seeds, moves x2.
+     - minor
+     - The comparator offset is read by a bisection inside one ngspice run, through the summer
+       loaded by the comparator, and any decision out of order fails the reading.
+     - Trim bench (every seed and corner) and model bench (every corner).
+   * - W6
+     - The sampler bench holds both DAC devices off, so the bottom-plate step of every cycle is not
+       in the SFDR row.
+     - minor
+     - Not fixed.
+     - Nothing yet.
+   * - W7
+     - VCM moves 2.4 mV between normal and test mode, and the ladder span is 0.81% larger in test
+       mode (up to 0.1 mV at the end codes).
+     - minor
+     - Not fixed.
+     - Row test_mode_shift holds the offset change at code 16. Nothing covers the end codes.
+   * - W8
+     - At ss_cold the tree output for code 31 settles 0.45 to 0.48 mV short of its tap within a
+       phase, 0.06 mV at the input.
+     - minor
+     - Not fixed. The trim bench reads every tap after one cycle, as the integrator sees it.
+     - Trim rows at ss_cold carry it.
+   * - W9
+     - Document errors: the flow constraints put the trim DAC on P2D, DR4 said its fault had not
+       run, the shift from leakage was given as under 1 uV, and the README put release 0.2 over
+       the mismatch set.
+     - minor
+     - Corrected in flow/trim/constraint.sdc, DR4 and V10 above, and the README.
+     - Nothing runs on documents.
+   * - W10
+     - CI takes 67 to 76 minutes on 8 cores and each release adds runs.
+     - minor
+     - CPU minutes recorded beside wall time in the README. The model bench runs in CI (about
+       2 minutes a corner); the tone and mismatch runs are make targets outside CI.
+     - CI's recorded time in the README.

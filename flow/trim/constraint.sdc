@@ -15,13 +15,13 @@ set_input_delay -clock CLK -min [expr 0.1 * $clk_period] $tester_inputs
 set_input_delay -clock CLK -max [expr 0.4 * $clk_period] $tester_inputs
 
 # BITSTREAM
-# BIT comes from the capture latch, which opens at the start of p2d some tens of ns after
+# BIT comes from the capture latch, which takes the decision when P2 rises some tens of ns after
 # CLK falls. The window allows 5% of duty-cycle error and a slow latch.
 set_input_delay -clock CLK -min [expr 0.45 * $clk_period] [get_ports BIT]
 set_input_delay -clock CLK -max [expr 0.6 * $clk_period] [get_ports BIT]
 
 # OUTPUTS
-# The trim DAC switches on p2d, so DAC must settle within the first half of the cycle.
-# CODE and DONE get the same budget.
+# The trim capacitors take the DAC's tree output in P1 and P2, so DAC must settle within the first
+# half of the cycle, while P1 holds. CODE and DONE get the same budget.
 set_output_delay -clock CLK -min 0 [all_outputs]
 set_output_delay -clock CLK -max [expr 0.5 * $clk_period] [all_outputs]
