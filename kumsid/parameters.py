@@ -333,7 +333,7 @@ def cmim_card(header):
     """Area (F/um^2) and perimeter (F/um) capacitance of cap_cmim in the CAP section that the header
     loads, from the kit's corner library and the model file that section includes."""
     text = Path(header).read_text()
-    found = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", text, re.M | re.I)
+    found = re.search(r"^\.lib[ \t]+(\S*cornerCAP\.lib)[ \t]+(\S+)", text, re.M | re.I)
     if not found:
         raise ValueError(f"{header}: no cornerCAP.lib section")
     library, section = Path(found.group(1)), found.group(2)
