@@ -274,8 +274,7 @@ def kit_header(folder, section="cap_typ", temp="27"):
 
 @pytest.fixture
 def header(tmp_path):
-    if not (MODELS / "cornerCAP.lib").exists():
-        pytest.skip("no kit models")
+    assert (MODELS / "cornerCAP.lib").exists(), f"the kit's corner library is missing under {MODELS}"
     return kit_header(tmp_path)
 
 
