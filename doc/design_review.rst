@@ -292,7 +292,11 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
      - The density bench read its trim step from codes 15 and 16 once each, with the start-up drift
        in it (0.712 mV at ss_cold).
      - minor
-     - The density bench reads 15, 16, 16, 15 and takes the means, as the trim bench does.
+     - The density bench reads 15, 16, 16, 15 and takes the means, as the trim bench does. At
+       ss_cold and input 0.6 it then read a step of 0.747 mV (`signoff sim ... density --corner
+       ss_cold --at vin_fs=0.6 --samples 0`, commit 8705481), still under the 0.777 to 0.794 mV
+       of the trim bench's seeds there. The rest of the difference is not explained, so the code
+       can still be one off where the offset lies near a boundary.
      - Density rows and model_agreement, which use that step and code.
    * - W5
      - The comparator offset, about 8 mV sigma over four seeds, moves x2.
