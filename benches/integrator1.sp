@@ -37,6 +37,8 @@ Vp1a p1a_source 0 PULSE(0 {vdd} {start} 2n 2n {period/2-70n} {period})
 Rp1a p1a_source p1a 500
 Vp2 p2_source 0 PULSE(0 {vdd} {start+period/2} 2n 2n {period/2-60n} {period})
 Rp2 p2_source p2 500
+Vp2b p2b_source 0 PULSE({vdd} 0 {start+period/2} 2n 2n {period/2-60n} {period})
+Rp2b p2b_source p2b 500
 Vp2d p2d_source 0 PULSE(0 {vdd} {start+period/2+10n} 2n 2n {period/2-60n} {period})
 Rp2d p2d_source p2d 500
 Vp1t p1t 0 0 $ test mode off
@@ -56,7 +58,7 @@ Rdb db_source db 500
 
 * DEVICE UNDER TEST
 * x2 held at the output common mode, so the g path adds no charge
-Xint vdd 0 bp bn x1p x1n tp tn vocm vocm d db p1 p1b p1a p2 p2d p1t vcmi vcm vrefp vrefn vocm vbp vbn vcp vcn integrator1
+Xint vdd 0 bp bn x1p x1n tp tn vocm vocm d db p1 p1b p1a p2 p2b p2d p1t vcmi vcm vrefp vrefn vocm vbp vbn vcp vcn integrator1
 
 * NEXT-STAGE LOAD
 * Cs2 and the summer branch, 0.37 pF a side
@@ -66,7 +68,9 @@ XLn x1n 0 cap_cmim w=15.7u l=15.7u
 .control
 set num_threads=1
 save x1p x1n vrefp_source vrefn_source
-tran 10n 158.7u 0 20n
+* A 10 ns step limit: with the CMFB shields drawn, the 20 ns limit stopped at ff_hot on a
+* 'timestep too small' at vrefp as P1 rose in cycle 15
+tran 10n 158.7u 0 10n
 let x1 = v(x1p) - v(x1n)
 let reference = v(vrefp_source) - v(vrefn_source)
 meas tran step find reference at=1u

@@ -24,10 +24,12 @@ Vph1 ph1_source 0 DC 0 PULSE(0 {vdd} 20n 2n 2n 1.9u 3.906u)
 Rph1 ph1_source ph1 500
 Vph2 ph2_source 0 DC 0 PULSE(0 {vdd} 1.973u 2n 2n 1.9u 3.906u)
 Rph2 ph2_source ph2 500
+Vph2b ph2b_source 0 DC {vdd} PULSE({vdd} 0 1.973u 2n 2n 1.9u 3.906u)
+Rph2b ph2b_source ph2b 500
 
 * DEVICE UNDER TEST
 Xbias vdd 0 ibias vbp vbn vcp vcn bias
-Xota vdd_ota 0 inp inn outp outn vocm ph1 ph2 vbp vbn vcp vcn ota1
+Xota vdd_ota 0 inp inn outp outn vocm ph1 ph2 ph2b vbp vbn vcp vcn ota1
 
 * WIRE ESTIMATES
 * On OTA 1's inner nodes: the subcircuit is drawn, and its extraction carries the wiring
@@ -95,6 +97,7 @@ save sump sumn inp inn outp outn xota.cmfb xota.cmfbgate i(vip) i(vin) i(vcm)
 
 * PH2, INTEGRATING
 alter vph2 dc = $&vsupply
+alter vph2b dc = 0
 alter rsp = 2k
 alter rsn = 2k
 alter rbp = 2k
@@ -122,6 +125,7 @@ alter @icm[acmag] = 0
 
 * PH1, SAMPLED BY THE NEXT STAGE
 alter vph2 dc = 0
+alter vph2b dc = $&vsupply
 alter vph1 dc = $&vsupply
 alter rsp = 1e12
 alter rsn = 1e12

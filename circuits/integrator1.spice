@@ -1,4 +1,4 @@
-.subckt integrator1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN
+.subckt integrator1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN
 
 * SAMPLING CAPACITOR CS1
 * 4 units of 0.25 pF a side, the same units as Ci1 so that a1 = 1/3 is a ratio of counts
@@ -85,5 +85,5 @@ XMGLA LPN HNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMGLB LPN HNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * OTA
-XOTA VDD VSS SP SN X1N X1P VOCM P1 P2 VBP VBN VCP VCN ota1
+XOTA VDD VSS SP SN X1N X1P VOCM P1 P2 P2B VBP VBN VCP VCN ota1
 .ends integrator1

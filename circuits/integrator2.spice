@@ -1,4 +1,4 @@
-.subckt integrator2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 VCMI VOCM VBP VBN VCP VCN
+.subckt integrator2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 P2B VCMI VOCM VBP VBN VCP VCN
 
 * SAMPLING CAPACITOR CS2
 * One 0.25 pF unit a side, a2 = 0.25/0.64 = 0.39
@@ -28,7 +28,7 @@ XMSP TP P2 SP VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSN TN P2 SN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * OTA
-XOTA VDD VSS SP SN X2N X2P VOCM P1 P2 VBP VBN VCP VCN ota2
+XOTA VDD VSS SP SN X2N X2P VOCM P1 P2 P2B VBP VBN VCP VCN ota2
 
 * WIRE ESTIMATES
 CwSP SP VSS 2f

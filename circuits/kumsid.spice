@@ -8,8 +8,8 @@ XSP VDD VSS INP BP P1S P1SB VCM sampler
 XSN VDD VSS INN BN P1S P1SB VCM sampler
 
 * LOOP FILTER
-XI1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
-XI2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 VCMI VOCM VBP VBN VCP VCN integrator2
+XI1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
+XI2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 P2B VCMI VOCM VBP VBN VCP VCN integrator2
 XTRIM VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TP TN P1 P2 VCMI VOCM VCM trim_dac
 XBIAS VDD VSS IBIAS VBP VBN VCP VCN bias
 
@@ -39,6 +39,7 @@ CwP1A P1A VSS 10f
 CwP1AB P1AB VSS 10f
 CwP1EB P1EB VSS 10f
 CwP2 P2 VSS 10f
+CwP2B P2B VSS 10f
 CwP2D P2D VSS 10f
 CwP1S P1S VSS 10f
 CwP1SB P1SB VSS 10f

@@ -1,4 +1,4 @@
-.subckt ota2 VDD VSS INP INN OUTP OUTN VOCM PH1 PH2 VBP VBN VCP VCN
+.subckt ota2 VDD VSS INP INN OUTP OUTN VOCM PH1 PH2 PH2B VBP VBN VCP VCN
 
 * TAIL
 XM1 tail VBP VDD VDD sg13_lv_pmos w=7.2u l=4u $ 0.9 uA at the bias diode density
@@ -33,8 +33,12 @@ XC1 cmfb OUTP cap_cmim w=8.1u l=8.1u $ Cc 0.1 pF
 XC2 cmfb OUTN cap_cmim w=8.1u l=8.1u
 XC3 sample_bottom samplep cap_cmim w=4u l=4u $ Cs 25 fF
 XC4 sample_bottom samplen cap_cmim w=4u l=4u
+* The output sense switches are transmission gates: at ss, 0 C and 1.08 V an NMOS alone passed
+* 0.65 V through 17 MOhm and stopped sensing the high output, so the common mode rose with the swing
 XM12 samplep PH2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u
+XM12P samplep PH2B OUTP VDD sg13_lv_pmos w=0.5u l=0.13u
 XM13 samplen PH2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u
+XM13P samplen PH2B OUTN VDD sg13_lv_pmos w=0.5u l=0.13u
 XM14 sample_bottom PH2 cmfb VSS sg13_lv_nmos w=0.5u l=0.13u
 XM15 samplep PH1 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XM16 samplen PH1 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -422,6 +422,35 @@ Common-mode loop break
    "device already exists". A short rppd link (0.5u/2u) now joins the CMFB capacitors to the
    gates they drive, and the OTA benches inject across it.
 
+Common mode of x1 rising with the swing (review W1)
+   The CMFB sense switches XM12 and XM13 of both OTAs were NMOS alone, gate at VDD in PH2. At ss,
+   0 C, 1.08 V they stop conducting on the upper swing, so the high output is no longer sensed and
+   the common mode rises with the differential swing. They are now transmission gates: PMOS
+   partners XM12P and XM13P (0.5u/0.13u) on a PH2B pin, P2B of the clock generator through a P2B pin
+   of both integrators. The cmfb_swing bench shows it: extracted integrator 1 with the DAC bit held
+   at +1 and the input 30 mV under the reference step, so x1 ramps about 10 mV a cycle after 30
+   cycles of settling, read in P1 (`signoff sim signoff/kumsid.toml cmfb_swing --corner
+   ss_cold,tt,ff_hot --samples 0 -j 3`, 43 to 59 s for the three). Before, at ss_cold: x1 common
+   mode 0.575 V at 0.25 V differential and 0.611 V at 0.35 V, high output 0.786 V and low 0.436 V at
+   0.35 V; on the old schematic alone (--schematic) 0.552 and 0.574 V, high 0.749 V, the review's
+   failure; tt on the schematic stayed at 0.548 V.
+
+   The transmission gates alone left the extracted common mode rising at every corner: 0.566 and
+   0.575 V at ss_cold, 0.569 and 0.577 V at tt (high 0.752 V), and the same before the change at tt.
+   The schematic stayed flat at tt, and reversing the ramp at tt moved the common mode down (0.531,
+   0.522 V), so the cause was an asymmetry of the layout: the Metal3 track of samplen ran beside
+   sample_bottom and put 22.5 fF onto it, against 1.1 fF from samplep, so the sensed common mode
+   weighted X1P 35% above X1N, about 0.08 V of common mode a volt of differential. Only the
+   capacitance on sample_bottom counts, because it is the node reset in PH1; cmfb keeps its charge.
+   The sense tracks now lie between two VSS shields tied to the VSS track at the left end. After,
+   the common mode holds within 0.5 mV from 0.25 to 0.35 V differential: 0.548/0.548 V at ss_cold,
+   0.549/0.549 V at tt, 0.544/0.545 V at ff_hot, high output 0.723, 0.724 and 0.720 V and low 0.373,
+   0.374 and 0.370 V at 0.35 V. The rows cmfb_swing_high (at most 0.75 V) and cmfb_swing_low (at
+   least 0.35 V) hold it at every corner. OTA gain and margins moved under 0.04 (ota1 and ota2
+   benches, all three corners). With the shields drawn, the integrator 1 bench stopped at ff_hot
+   with "timestep too small" at vrefp as P1 rose; both decks now limit the step to 10 ns, and a1
+   reads 0.147 to 0.195% from 1/3 (integrator1.toml, SIGNOFF PASS).
+
 OTA 1 flicker noise above budget
    .noise on OTA 1 in P2 put the CMFB sources XM10 and XM11 (4.8u/4u, 19 um2) level with the input
    pair at 1 kHz (65 nV/rtHz each, input-referred), 4.7 uV each in the 3.9 Hz to 1 kHz band. Their

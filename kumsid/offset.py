@@ -53,7 +53,7 @@ def circuit(clocks=True):
           else bench_phases()),
         "XSP VDD 0 INP BP P1S P1SB VCM sampler",
         "XSN VDD 0 INN BN P1S P1SB VCM sampler",
-        f"XI1 VDD 0 BP BN X1P X1N TP TN VOCM VOCM D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM {BIAS} integrator1",
+        f"XI1 VDD 0 BP BN X1P X1N TP TN VOCM VOCM D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM {BIAS} integrator1",
         "XTRIM VDD 0 VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TP TN P1 P2 VCMI VOCM VCM trim_dac",
         f"XBIAS VDD 0 IBIAS {BIAS} bias",
         "* NEXT STAGE",

@@ -31,6 +31,7 @@ PHASES = {
     "P1S": (35e-9, HALF + 17e-9, False),
     "P1SB": (35e-9, HALF + 17e-9, True),
     "P2": (HALF + 51e-9, 1e-9, False),
+    "P2B": (HALF + 51e-9, 1e-9, True),
     "P2D": (HALF + 66e-9, 16e-9, False),
 }
 
@@ -431,7 +432,7 @@ def integrator1(header, netlist, folder, temp=None, vdd=None, minutes=10):
         levels = [INPUT_CM + sign * value / 2 for value in inputs]
         lines[index] = f"VIN{side} SRC{side} 0 {_steps(levels, INPUT_CHANGE)}"
     text = _head(header, netlist, "integrator 1 charge transfer") + lines
-    text += _phases(["P1", "P1B", "P1A", "P1S", "P1SB", "P2", "P2D"]) + ["VP1T P1T 0 0"]
+    text += _phases(["P1", "P1B", "P1A", "P1S", "P1SB", "P2", "P2B", "P2D"]) + ["VP1T P1T 0 0"]
     text += ["* DAC BIT", f"VD DU 0 {_steps((bits > 0).astype(int), BIT_CHANGE)}",
              "BD DS 0 V = v(VDD) * v(DU)", "RD DS D 500",
              f"VDB DBU 0 {_steps((bits < 0).astype(int), BIT_CHANGE)}", "BDB DBS 0 V = v(VDD) * v(DBU)", "RDB DBS DB 500"]
@@ -442,7 +443,7 @@ def integrator1(header, netlist, folder, temp=None, vdd=None, minutes=10):
         "* DEVICE UNDER TEST",
         "XSP VDD 0 INP BP P1S P1SB VCM sampler",
         "XSN VDD 0 INN BN P1S P1SB VCM sampler",
-        "XI1 VDD 0 BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1",
+        "XI1 VDD 0 BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1",
         "XTRIM VDD 0 VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TP TN P1 P2 VCMI VOCM VCM trim_dac",
         "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
         "* NEXT STAGE",
@@ -484,9 +485,9 @@ def integrator2(header, netlist, folder, temp=None, vdd=None):
     x1 = np.array(X1_PATTERN * (count // 4 + 1))[:count + 1] * X1_STEP
     text = _head(header, netlist, "integrator 2 charge transfer") + _supply() + _bias()
     text += ["* REFERENCE LEVELS", *_level("VCMI", "VCMI", 0.35, "1k"), *_level("VOCM", "VOCM", 0.55, "200k")]
-    text += _phases(["P1", "P1B", "P1A", "P2"])
+    text += _phases(["P1", "P1B", "P1A", "P2", "P2B"])
     text += ["* FIRST INTEGRATOR OUTPUT", *_pair("X1", "X1P", "X1N", OUTPUT_CM, x1, INPUT_CHANGE, "1k")]
-    text += ["* DEVICE UNDER TEST", "XI2 VDD 0 X1P X1N X2P X2N P1 P1B P1A P2 VCMI VOCM VBP VBN VCP VCN integrator2",
+    text += ["* DEVICE UNDER TEST", "XI2 VDD 0 X1P X1N X2P X2N P1 P1B P1A P2 P2B VCMI VOCM VBP VBN VCP VCN integrator2",
              "* NEXT STAGE", "* the summer's x2 branch and the g path",
              "XLP X2P 0 cap_cmim w=10.1u l=10.1u", "XLN X2N 0 cap_cmim w=10.1u l=10.1u"]
     stop = START + (count + HELD + 0.05) * PERIOD
@@ -515,8 +516,8 @@ def ota_gain(header, netlist, folder, cell, temp=None, vdd=None):
     text = _head(header, netlist, f"{cell} DC gain", ".options method=gear reltol=1e-4 rshunt=1e12")
     text += ["VDD VDD 0 {vdd}", "IBIAS 0 IBIAS 1u", "RBIAS 0 IBIAS 10Meg", "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
              "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VVCMI VCMIS 0 0.35", "RVCMI VCMIS VCMI 1k",
-             "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}",
-             f"XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 VBP VBN VCP VCN {cell}",
+             "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}", "VPH2B PH2B 0 0",
+             f"XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 PH2B VBP VBN VCP VCN {cell}",
              "* INTEGRATING PHASE",
              f"CIP SUMP OUTN {feedback:.6e}", f"CIN SUMN OUTP {feedback:.6e}",
              f"CSP SUMP VCMI {sampling:.6e}", f"CSN SUMN VCMI {sampling:.6e}",
@@ -625,8 +626,8 @@ def ota1_noise(header, netlist, folder, temp=None, vdd=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     common = ["VDD VDD 0 {vdd}", "IBIAS 0 IBIAS 1u", "RBIAS 0 IBIAS 10Meg", "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
-              "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VVCMI VCMI 0 0.35", "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}",
-              "XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 VBP VBN VCP VCN ota1",
+              "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VVCMI VCMI 0 0.35", "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}", "VPH2B PH2B 0 0",
+              "XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 PH2B VBP VBN VCP VCN ota1",
               "EFBP FEEDP VCMI OUTN VOCM 1", "EFBN FEEDN VCMI OUTP VOCM 1",
               "ECMP CMHALF VBP OUTP VOCM 0.5", "ECMN FEEDCM CMHALF OUTN VOCM 0.5", "LCM XOTA.CMFB FEEDCM 1e12"]
     options = ".options method=gear reltol=1e-4 rshunt=1e12"

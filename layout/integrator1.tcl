@@ -188,6 +188,8 @@ tap
 gap 2.0
 well_begin
 well_tap VDD
+mos XM13P p 0.5 0.13 samplen P2B X1P
+gap 1.0
 mos XMGHA p 0.3 0.13 HPB P2D VDD
 gap 1.0
 mos XMGHB p 0.3 0.13 HPB D VDD
@@ -293,6 +295,8 @@ gap 1.0
 mos XMGKB p 0.3 0.13 HNB DB VDD
 gap 1.0
 mos XMGKA p 0.3 0.13 HNB P2D VDD
+gap 1.0
+mos XM12P p 0.5 0.13 samplep P2B X1N
 gap 0.5
 well_tap VDD
 well_end
@@ -325,8 +329,11 @@ set row_end $cursor
 # TRACK ORDER
 # Tracks from the devices up: clocks and logic, OTA 1's inner nets, then the signal nets, each
 # between two quiet ones. The summing nodes lie next to supplies and bias lines only.
-set nets {P1 P1B P1A P2 P2D P1T D DB HPB HNB LPN LNN GHX GKX X2P X2N GP GN
-    samplep samplen sample_bottom cmfb cmfbgate srcn srcp foldn foldp tail
+# The CMFB sense plates samplep and samplen lie between two VSS shields (shield_a, shield_b). Beside
+# sample_bottom, samplen alone took 22.5 fF onto it against 1.1 fF for samplep, which weighted
+# X1P 35% above X1N in the sensed common mode: the common mode moved 0.08 V a volt of differential.
+set nets {P1 P1B P1A P2 P2B P2D P1T D DB HPB HNB LPN LNN GHX GKX X2P X2N GP GN
+    shield_a samplep samplen shield_b sample_bottom cmfb cmfbgate srcn srcp foldn foldp tail
     VCP X1P VREFP X1N VREFN BP VCM BN VOCM TP VCMI TN VBP SP VSS SN VDD VBN VCN}
 foreach r $risers {
     if {[lsearch -exact $nets [lindex $r 0]] < 0} { error "no track for [lindex $r 0]" }
@@ -479,7 +486,24 @@ foreach d $drops {
     rect via3 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
     dict lappend span $net $x
 }
+# Shields run the length of the sense tracks and reach the VSS track on Metal4 left of every device
+set shields {shield_a shield_b}
+set all_x {}
+foreach net [dict keys $span] { set all_x [concat $all_x [dict get $span $net]] }
+set x_tie [expr {[lindex [lsort -real $all_x] 0] - 1.0}]
+set sense_x [lsort -real [concat [dict get $span samplep] [dict get $span samplen] [dict get $span sample_bottom]]]
+set x_end [expr {[lindex $sense_x end] + 0.3}]
+foreach shield $shields {
+    set ys [dict get $track_y $shield]
+    set yv [dict get $track_y VSS]
+    rect metal3 [expr {$x_tie - 0.3}] [expr {$ys - 0.1}] $x_end [expr {$ys + 0.1}]
+    rect via3 [expr {$x_tie - 0.15}] [expr {$ys - 0.15}] [expr {$x_tie + 0.15}] [expr {$ys + 0.15}]
+    rect metal4 [expr {$x_tie - 0.15}] [expr {$ys - 0.15}] [expr {$x_tie + 0.15}] [expr {$yv + 0.15}]
+    rect via3 [expr {$x_tie - 0.15}] [expr {$yv - 0.15}] [expr {$x_tie + 0.15}] [expr {$yv + 0.15}]
+}
+dict lappend span VSS $x_tie
 foreach net $nets {
+    if {[lsearch -exact $shields $net] >= 0} continue
     set xs [lsort -real [dict get $span $net]]
     set yt [dict get $track_y $net]
     rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.1}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.1}]
@@ -487,7 +511,7 @@ foreach net $nets {
 
 # PORTS
 set index 0
-foreach port {VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN} {
+foreach port {VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN} {
     set xs [lsort -real [dict get $span $port]]
     set yt [dict get $track_y $port]
     set xl [expr {[lindex $xs 0] - 0.3}]

@@ -58,8 +58,9 @@ Rvocm vocm_source vocm 200k
 Vvcmi vcmi 0 0.35
 Vph1 ph1 0 0
 Vph2 ph2 0 {vdd}
+Vph2b ph2b 0 0
 Xbias vdd 0 ibias vbp vbn vcp vcn bias
-Xota vdd 0 inp inn outp outn vocm ph1 ph2 vbp vbn vcp vcn ota1
+Xota vdd 0 inp inn outp outn vocm ph1 ph2 ph2b vbp vbn vcp vcn ota1
 Vnoise inp basep DC 0 AC 1
 Cbp basep 0 1
 Cbn inn 0 1
