@@ -43,6 +43,12 @@ Vp2d p2d_source 0 PULSE(0 {vdd} {start+period/2+10n} 2n 2n {period/2-60n} {perio
 Rp2d p2d_source p2d 500
 Vp1t p1t 0 0 $ test mode off
 
+* TRIM LEVELS
+* VT and VM at the middle of the ladder, equal, so the trim capacitors add no charge
+Vvt vt_source 0 0.45
+Rvt vt_source vt 1k
+Rvm vt_source vm 1k
+
 * SAMPLERS
 * The bootstrapped samplers, on the schematic, sample a zero input in P1
 Xsp vdd 0 in bp p1 p1b vcm sampler
@@ -58,7 +64,7 @@ Rdb db_source db 500
 
 * DEVICE UNDER TEST
 * x2 held at the output common mode, so the g path adds no charge
-Xint vdd 0 bp bn x1p x1n tp tn vocm vocm d db p1 p1b p1a p2 p2b p2d p1t vcmi vcm vrefp vrefn vocm vbp vbn vcp vcn integrator1
+Xint vdd 0 bp bn x1p x1n vt vm vocm vocm d db p1 p1b p1a p2 p2b p2d p1t vcmi vcm vrefp vrefn vocm vbp vbn vcp vcn integrator1
 
 * NEXT-STAGE LOAD
 * Cs2 and the summer branch, 0.37 pF a side

@@ -20,7 +20,7 @@ CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 an
 def main():
     # The clock generator is replaced by bench phases here, which runs three times faster; its own
     # timing moves an offset by about 0.1 mV, which the density bench's readings keep.
-    found = offset.readings(POINTS, name="trim", probes=["v(xtrim.vt)"], clocks=False, pattern=2,
+    found = offset.readings(POINTS, name="trim", probes=["v(vt)"], clocks=False, pattern=2,
                             options=offset.BENCH_OPTIONS)
 
     # UNTRIMMED OFFSET

@@ -1,4 +1,4 @@
-.subckt integrator1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN
+.subckt integrator1 VDD VSS BP BN X1P X1N VT VM X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN
 
 * SAMPLING CAPACITOR CS1
 * 4 units of 0.25 pF a side, the same units as Ci1 so that a1 = 1/3 is a ratio of counts
@@ -48,6 +48,19 @@ XMGPP GP P1B X2N VDD sg13_lv_pmos w=0.3u l=0.13u
 XMGN GN P1 X2P VSS sg13_lv_nmos w=0.3u l=0.13u
 XMGNP GN P1B X2P VDD sg13_lv_pmos w=0.3u l=0.13u
 XMGS GP P2 GN VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* TRIM CAPACITORS
+* The P side takes VT in P1 and VM in P2, the N side the reverse, so trim code c adds (c - 15.5) x 6.45 mV
+* on 61 fF a side, 0.787 mV a code at the input against Cs1 = 1 pF. They sit beside the Cs1 array, so
+* TP and TN stay inside the drawn block and only the driven nodes VT and VM come from the trim DAC.
+* 6.27 um in place of the 6.315 um they had in the trim DAC: drawn, the top-plate strap over the bottom
+* plate's margin adds 0.69 to 0.73 fF from BPT to TP (BNT to TN), in parallel, which read 1.3% larger steps.
+XMPT BPT P1 VT VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPM BPT P2 VM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMNM BNT P1 VM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMNT BNT P2 VT VSS sg13_lv_nmos w=0.3u l=0.13u
+XCTP TP BPT cap_cmim w=6.27u l=6.27u
+XCTN TN BNT cap_cmim w=6.27u l=6.27u
 
 * TOP-PLATE SWITCHES
 * Small devices opened on P1A, before the sampler, keep the sampled charge free of signal-dependent injection

@@ -8,9 +8,9 @@ XSP VDD VSS INP BP P1S P1SB VCM sampler
 XSN VDD VSS INN BN P1S P1SB VCM sampler
 
 * LOOP FILTER
-XI1 VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
+XI1 VDD VSS BP BN X1P X1N VT VM X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
 XI2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 P2B VCMI VOCM VBP VBN VCP VCN integrator2
-XTRIM VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TP TN P1 P2 VCMI VOCM VCM trim_dac
+XTRIM VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VT VM VCMI VOCM VCM trim_dac
 XBIAS VDD VSS IBIAS VBP VBN VCP VCN bias
 
 * QUANTISER

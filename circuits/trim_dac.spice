@@ -1,4 +1,4 @@
-.subckt trim_dac VDD VSS VREFP VREFN T0 T1 T2 T3 T4 TP TN P1 P2 VCMI VOCM VCM
+.subckt trim_dac VDD VSS VREFP VREFN T0 T1 T2 T3 T4 VT VM VCMI VOCM VCM
 
 * REFERENCE DIVIDER
 * 1.5 MOhm across the references draws 0.4 uA. VCMI sits 50 mV above VREFN, VOCM 250 mV and VCM 300 mV
@@ -137,24 +137,17 @@ XMS4_0 VT T4B S3_0 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS4_1 VT T4 S3_1 VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * TRIM CAPACITORS
-* The P side takes VT in P1 and VM in P2, the N side the reverse, so code c adds (c - 15.5) x 6.45 mV
-* on 61 fF a side, 0.787 mV a code at the input against Cs1 = 1 pF
-XMPT BPT P1 VT VSS sg13_lv_nmos w=0.3u l=0.13u
-XMPM BPT P2 VM VSS sg13_lv_nmos w=0.3u l=0.13u
-XMNM BNT P1 VM VSS sg13_lv_nmos w=0.3u l=0.13u
-XMNT BNT P2 VT VSS sg13_lv_nmos w=0.3u l=0.13u
-XCTP TP BPT cap_cmim w=6.315u l=6.315u
-XCTN TN BNT cap_cmim w=6.315u l=6.315u
+* The trim capacitors and their switches are in integrator 1, beside Cs1; VT and VM drive them.
 
 * WIRE ESTIMATES
 * The ladder runs about 300 um, so each tap carries a little wiring
 CwVCMI VCMI VSS 3f
 CwVOCM VOCM VSS 3f
 CwVCM VCM VSS 3f
-CwVT VT VSS 3f
-CwVM VM VSS 3f
-CwBPT BPT VSS 3f
-CwBNT BNT VSS 3f
+* VT and VM run from the ladder to the trim switches in integrator 1, about 100 um of Metal2 each,
+* as the phase lines across the macro; equal on both, so the wire adds no step of its own
+CwVT VT VSS 10f
+CwVM VM VSS 10f
 CwT0B T0B VSS 2f
 CwT1B T1B VSS 2f
 CwT2B T2B VSS 2f

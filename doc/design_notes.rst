@@ -355,6 +355,36 @@ Middle trim step at the top of its window
    0.800 mV over the 16 seeds, but at 0.45% sigma its 3 sigma range (about +-1.35%) does not fit
    the +-1.6% window with the offset from its centre that these runs show.
 
+Trim capacitors outside the drawn integrator (review W2)
+   The trim capacitors XCTP and XCTN and their four switches lived in trim_dac, so TP and TN, the
+   top plates of Cs1 and on the summing nodes in P2, left the drawn integrator 1 for an undrawn
+   block with no wire estimate; 0.62 fF from P1T onto TP alone had moved the test-mode offset by
+   0.72 mV. They are now in integrator 1: the switches XMPM, XMPT (P half) and XMNM, XMNT (N half,
+   mirrored by phase) in the device row beside the top-plate switches, XCTP left of the Cs1/Ci1
+   array and XCTN right of it at the same distance, XCTP drawn as the mirror image of XCTN, and
+   tracks VT BPT BNT VM above the others, BPT and BNT between VT and VM. Integrator 1 has VT and VM
+   in place of TP and TN; trim_dac loses TP, TN, P1 and P2, and its CwBPT and CwBNT (the extraction
+   carries those nodes). VT and VM carry 10 fF each in trim_dac, about 100 um of Metal2 from the
+   ladder to the switches, equal on both. On the extraction TP and TN see 0.537 fF from P1 and
+   0.559 fF from P1A each side, and P1T fell from 0.64 fF to 0.03 fF, since the trim switches now
+   stand between XMQP and XMTP.
+
+   Drawn at 6.315 um, the trim steps came out 1.3% larger: trim_max_step read 0.8006 to 0.8028 mV
+   on six seeds at tt (span 12.32 to 12.36 mV) and 0.7998 to 0.8008 mV on three at ss_cold, against
+   at most 0.8 mV. The mim's top-plate strap crosses the bottom plate's Metal5 margin, which puts
+   0.684 fF from BPT onto TP (0.727 fF from BNT onto TN) in parallel with 54.9 fF, and the kit
+   snaps 6.315 um to 6.32 um. The capacitors are now 6.27 um (54.08 fF), 54.76 and 54.80 fF with
+   the strap against the 54.85 fF the steps were set with. On the schematic alone the step is now
+   1.3% smaller. Then, on the extracted integrator 1 (`signoff sim signoff/kumsid.toml trim
+   --corner tt --samples 16 -j 3`, 43 minutes on a loaded machine; ss_cold and ff_hot with 4
+   samples, 16 and 17 minutes): largest step 0.7861 to 0.7912 mV at tt, 0.7865 to 0.7883 at ss_cold,
+   0.7881 to 0.7901 at ff_hot; smallest 0.7737, 0.7756 and 0.7822 mV; span at least 12.128, 12.107
+   and 12.150 mV; untrimmed offset at most 1.387, 1.109 and 1.271 mV. The test-mode bench (`--corner
+   tt,ss_cold,ff_hot --samples 0`, 7.3 minutes) read test_mode_shift 0.008, 0.025 and 0.037 mV
+   (0.015, 0.032 and 0.024 mV before the capacitors were resized, 0.030 and 0.064 mV at tt and
+   ff_hot in earlier records) and test_input_isolation 0 at every corner. integrator1.toml: SIGNOFF
+   PASS, a1 0.177 to 0.231% from 1/3; cmfb_swing unchanged (high output 0.720 to 0.724 V).
+
 Clock generator and comparator
 ------------------------------
 

@@ -362,7 +362,7 @@ def capacitors(header, netlist):
     area, perimeter = cmim_card(header)
     cells = _subcircuits(Path(netlist).read_text())
     roles = {"cs1": ("integrator1", ("tp", "bp"), ("tn", "bn")), "ci1": ("integrator1", ("sp", "x1p"), ("sn", "x1n")),
-             "g": ("integrator1", ("tp", "gp"), ("tn", "gn")), "trim": ("trim_dac", ("tp", "bpt"), ("tn", "bnt")),
+             "g": ("integrator1", ("tp", "gp"), ("tn", "gn")), "trim": ("integrator1", ("tp", "bpt"), ("tn", "bnt")),
              "cs2": ("integrator2", ("tp", "bp"), ("tn", "bn")), "ci2": ("integrator2", ("sp", "x2p"), ("sn", "x2n"))}
     found = {}
     for role, (cell, *sides) in roles.items():
@@ -443,8 +443,8 @@ def integrator1(header, netlist, folder, temp=None, vdd=None, minutes=10):
         "* DEVICE UNDER TEST",
         "XSP VDD 0 INP BP P1S P1SB VCM sampler",
         "XSN VDD 0 INN BN P1S P1SB VCM sampler",
-        "XI1 VDD 0 BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1",
-        "XTRIM VDD 0 VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TP TN P1 P2 VCMI VOCM VCM trim_dac",
+        "XI1 VDD 0 BP BN X1P X1N VT VM X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1",
+        "XTRIM VDD 0 VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VT VM VCMI VOCM VCM trim_dac",
         "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
         "* NEXT STAGE",
         "* Cs2 and the summer branch, as the offset readings load it",

@@ -173,6 +173,10 @@ mos XMRNP n 1 0.13 BP LPN VREFN
 gap 1.0
 mos XMQP n 1 0.13 BP P1T VCM
 gap 1.0
+mos XMPM n 0.3 0.13 BPT P2 VM
+gap 1.0
+mos XMPT n 0.3 0.13 BPT P1 VT
+gap 1.0
 mos XMTP n 0.5 0.13 TP P1A VCMI
 gap 1.0
 mos XMSP n 0.5 0.13 TP P2 SP
@@ -313,6 +317,10 @@ mos XMSN n 0.5 0.13 TN P2 SN
 gap 1.0
 mos XMTN n 0.5 0.13 TN P1A VCMI
 gap 1.0
+mos XMNM n 0.3 0.13 BNT P1 VM
+gap 1.0
+mos XMNT n 0.3 0.13 BNT P2 VT
+gap 1.0
 mos XMQN n 1 0.13 BN P1T VCM
 gap 1.0
 mos XMRNN n 1 0.13 BN LNN VREFN
@@ -334,7 +342,7 @@ set row_end $cursor
 # X1P 35% above X1N in the sensed common mode: the common mode moved 0.08 V a volt of differential.
 set nets {P1 P1B P1A P2 P2B P2D P1T D DB HPB HNB LPN LNN GHX GKX X2P X2N GP GN
     shield_a samplep samplen shield_b sample_bottom cmfb cmfbgate srcn srcp foldn foldp tail
-    VCP X1P VREFP X1N VREFN BP VCM BN VOCM TP VCMI TN VBP SP VSS SN VDD VBN VCN}
+    VCP X1P VREFP X1N VREFN BP VCM BN VOCM TP VCMI TN VBP SP VSS SN VDD VBN VCN VT BPT BNT VM}
 foreach r $risers {
     if {[lsearch -exact $nets [lindex $r 0]] < 0} { error "no track for [lindex $r 0]" }
 }
@@ -362,7 +370,8 @@ proc top_drop {net x y} {
     bottom_drop $net $x [expr {$y - 1.6}]
 }
 
-proc mim {name size x y top bottom} {
+# dir -1 draws the mirror image: bottom drop on the right, top strap leaving to the left
+proc mim {name size x y top bottom {dir 1}} {
     set plate [expr {$size + 1.2}]
     if {$size >= 2.0} {
         box $x $y $x $y
@@ -373,9 +382,15 @@ proc mim {name size x y top bottom} {
         rect mimcc [expr {$x + 0.6}] [expr {$y + 0.6}] [expr {$x + 0.6 + $size}] [expr {$y + 0.6 + $size}]
     }
     set cy [expr {$y + $plate / 2.0}]
-    bottom_drop $bottom [expr {$x + 0.3}] [expr {$y + 0.3}]
-    set xt [expr {$x + $plate + 1.8}]
-    rect metal6 [expr {$x + $plate / 2.0 - 0.82}] [expr {$cy - 0.82}] $xt [expr {$cy + 0.82}]
+    if {$dir > 0} {
+        bottom_drop $bottom [expr {$x + 0.3}] [expr {$y + 0.3}]
+        set xt [expr {$x + $plate + 1.8}]
+        rect metal6 [expr {$x + $plate / 2.0 - 0.82}] [expr {$cy - 0.82}] $xt [expr {$cy + 0.82}]
+    } else {
+        bottom_drop $bottom [expr {$x + $plate - 0.3}] [expr {$y + 0.3}]
+        set xt [expr {$x - 1.8}]
+        rect metal6 $xt [expr {$cy - 0.82}] [expr {$x + $plate / 2.0 + 0.82}] [expr {$cy + 0.82}]
+    }
     top_drop $top $xt $cy
     return [expr {$x + $plate + 5.0}]
 }
@@ -461,8 +476,12 @@ for {set column 1} {$column <= 8} {incr column} {
     }
 }
 
+# Trim capacitors on Cs1's top plates, one each side of the array at the same distance, mirrored
+set trim_plate [expr {6.27 + 1.2}]
+mim XCTP 6.27 [expr {$array_x - 0.6 - 5.0 - $trim_plate}] [expr {$array_y + $unit}] TP BPT -1
+set x [mim XCTN 6.27 [expr {$array_x + 10 * $unit + 5.0}] [expr {$array_y + $unit}] TN BNT]
+
 # OTA and NTF zero capacitors, right of the array
-set x [expr {$array_x + 10 * $unit + 5.0}]
 set x [mim XC1 11.5 $x [expr {$array_y + $unit}] cmfb X1N]
 set x [mim XC2 11.5 $x [expr {$array_y + $unit}] cmfb X1P]
 set x [mim XC3 5.7 $x [expr {$array_y + $unit}] sample_bottom samplep]
@@ -511,7 +530,7 @@ foreach net $nets {
 
 # PORTS
 set index 0
-foreach port {VDD VSS BP BN X1P X1N TP TN X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN} {
+foreach port {VDD VSS BP BN X1P X1N VT VM X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN} {
     set xs [lsort -real [dict get $span $port]]
     set yt [dict get $track_y $port]
     set xl [expr {[lindex $xs 0] - 0.3}]

@@ -40,11 +40,11 @@ to about 700 Hz.
 | block | file | MOS devices | layout |
 |---|---|---|---|
 | sampler (one a side) | circuits/sampler.spice | 7 | layout/sampler.tcl |
-| integrator 1 with OTA 1 | circuits/integrator1.spice, circuits/ota1.spice | 27 + 17 | layout/integrator1.tcl |
-| integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 9 + 17 | |
+| integrator 1 with OTA 1 | circuits/integrator1.spice, circuits/ota1.spice | 31 + 19 | layout/integrator1.tcl |
+| integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 9 + 19 | |
 | summer | circuits/summer.spice | 17 | |
 | comparator | circuits/comparator.spice | 43 | |
-| trim DAC and reference divider | circuits/trim_dac.spice | 76 | |
+| trim DAC and reference divider | circuits/trim_dac.spice | 72 | |
 | clock generator | circuits/clockgen.spice | 56 | |
 | bias | circuits/bias.spice | 9 | |
 | top, with the BIT driver | circuits/kumsid.spice | 4 | |
