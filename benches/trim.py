@@ -24,7 +24,7 @@ def label(temp, vdd):
 def main():
     # The clock generator is replaced by bench phases here, which runs three times faster; its own
     # timing moves an offset by about 0.1 mV, which the density bench's readings keep.
-    found = offset.readings(POINTS, name="trim", probes=["v(xtrim.vt)"], clocks=False, pattern=2,
+    found = offset.readings(POINTS, name="trim", probes=["v(vt)"], clocks=False, pattern=2,
                             options=offset.BENCH_OPTIONS)
 
     # UNTRIMMED OFFSET
