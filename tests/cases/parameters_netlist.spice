@@ -17,11 +17,11 @@ C3 SP TP 0.7f
 C4 TN VSS 4f
 C5 X1N TN 0.5f
 C6 X1P VSS 3f
-.ends integrator1
-
-.subckt trim_dac VDD VSS TP TN BPT BNT
 XCTP TP BPT cap_cmim w=6u l=6u
 XCTN TN BNT cap_cmim w=6u l=6u
+.ends integrator1
+
+.subckt trim_dac VDD VSS VT VM
 .ends trim_dac
 
 .subckt integrator2 VDD VSS X1P X1N X2P X2N TP TN BP BN SP SN
