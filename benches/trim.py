@@ -12,8 +12,11 @@ from kumsid import model, offset, parameters, search, sim, trim  # noqa: E402
 # last, furthest from the start-up.
 SWEEP = [(27, 1.2, code, "probe") for code in offset.sweep_order()]
 MIDDLE = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
+# Each held condition starts from its own ramp, and at ss_cold x1 still carried 0.1 to 0.3 mV of
+# start-up tail in its first window after 20 cycles, so that window is read and left out.
+HELD = [(27, 1.08), (27, 1.32), (0, 1.2), (85, 1.2), (0, 1.08), (85, 1.32)]
 POINTS = [*SWEEP, (27, 1.2, 0), (27, 1.2, 31), *MIDDLE,
-          (27, 1.08, 16), (27, 1.32, 16), (0, 1.2, 16), (85, 1.2, 16), (0, 1.08, 16), (85, 1.32, 16)]
+          *[point for temp, vdd in HELD for point in ((temp, vdd, 16, "settling"), (temp, vdd, 16))]]
 CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 and not label]
 
 

@@ -602,3 +602,14 @@ NTF zeros off their design frequency
    ff_hot (extracted, commit 8705481), against 7.6e-4 from 2.28 fF over 3 pF, so the NTF zeros lie
    at 762, 712 and 770 Hz. The cause of the 18% excess at tt and ff_hot has not been found. Both
    ends keep the zeros inside the upper half of the band, where the worst tone stays above 80 dB.
+
+Start-up tail in the held conditions
+   With the combined extremes added, four seeds at ss_cold put the trimmed offset at up to
+   0.806 mV, nearly all of it at 0 C and 1.08 V, and every seed read 0.65 mV more there than at
+   27 C and 1.2 V. Each held condition runs from its own supply ramp and was read in its first
+   window after 20 cycles, while 27 C and 1.2 V is read after the whole code sweep. Four readings
+   in a row of one transient, with no mismatch at ss_cold, gave 0.575, 0.387, 0.322 and 0.305 mV
+   at 0 C and 1.08 V, and 0.381, 0.280, 0.252 and 0.247 mV at 27 C and 1.2 V, so most of the
+   difference was the tail of x1, not the circuit. The trim bench now reads each held condition
+   once and leaves that window out, and takes the second. That leaves about 0.08 mV of tail at
+   0 C and 1.08 V in the trimmed figure at ss_cold, and costs six windows of six cycles a run.

@@ -59,7 +59,7 @@ Plan review
      - The CPU time of the density run did not close.
      - serious
      - At most 200 MOS devices, gear at reltol 1e-3, the full deck timed over 20 cycles.
-     - The timings are in the design notes. The whole circuit has 289 MOS devices against the 200
+     - The timings are in the design notes. The whole circuit has 294 MOS devices against the 200
        planned (the trim DAC's switch tree is 62 of them), and a density run took 19 to 26
        minutes in the CI run of commit 1c67c60 (eight at a time), 15.6 minutes alone at tt, over
        the 12 aimed at. CI's wall time is in the README.
@@ -275,14 +275,24 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
      - The CMFB sense switches of both OTAs, NMOS alone, stop conducting above 0.65 V at ss, 0 C,
        1.08 V, so the common mode of x1 rises with its swing.
      - serious
-     - W1_FIX
-     - W1_COVER
+     - PMOS partners on PH2B make XM12 and XM13 transmission gates in both OTAs, with P2B from the
+       clock generator. The extracted integrator 1 also weighted X1P 35% above X1N in the sensed
+       common mode (22.5 fF from one sense track onto sample_bottom), so both sense tracks now run
+       between VSS shields (design notes). At ss_cold and 0.35 V differential the x1 common mode
+       went from 0.611 to 0.548 V and the high output from 0.786 to 0.723 V, extracted.
+     - cmfb_swing bench on the extracted integrator 1 at every corner, rows cmfb_swing_high (at
+       most 0.75 V) and cmfb_swing_low (at least 0.35 V); OTA rows at every corner. A tone through
+       the whole modulator (W3) is not run yet.
    * - W2
      - The top plates of Cs1 leave the drawn integrator 1 for the trim capacitors in the undrawn
        trim DAC, with no wire estimate.
      - serious
-     - W2_FIX
-     - W2_COVER
+     - The trim capacitors and their four switches moved into integrator 1, drawn beside the Cs1
+       array and mirrored, so TP and TN stay inside the drawn block and only VT and VM leave the
+       trim DAC (10 fF of wire estimate each). Drawn, the top-plate strap adds 0.7 fF in parallel,
+       so the capacitors are 6.27 um, not 6.315 um, which kept the largest step under 0.8 mV.
+     - Integrator 1 configuration (DRC, LVS, a1 on the extraction), and the trim and test-mode
+       rows, which simulate the extracted integrator 1 with the trim capacitors inside.
    * - W3
      - No transistor run swings the loop as a -3 dBFS tone does.
      - minor

@@ -7,13 +7,15 @@ the power manager of an AI accelerator: 78 dB SNDR in a 1 kHz band at under 18 u
 +-0.6 V differential around 0.6 V, against references of 0.9 V and 0.3 V. The clock is 256 kHz
 (OSR 128).
 
-This is release 0.2: the whole modulator on transistors at every corner and over the fixed-seed
-mismatch set, with its core drawn. Both samplers and integrator 1 (with OTA 1 and its
-common-centroid capacitor array) are laid out in Magic, clean in DRC and LVS, and every bench that
-contains them simulates their extracted netlists. Release 0.3 is under way: the behavioural
-model (kumsid/model.py), the trim search in SystemVerilog (rtl/kumsid_trim.sv) with its Icarus
-bench and the stock OpenROAD flow, and the tester procedure (doc/tester_procedure.rst) are in.
-The model's own bench, the SNDR row, the trimmed offset and the datasheet are not
+The whole modulator runs on transistors at every corner, with its core drawn. Both samplers and
+integrator 1 (with OTA 1, its common-centroid capacitor array and the trim capacitors) are laid out
+in Magic, clean in DRC and LVS, and every bench that contains them simulates their extracted
+netlists. Mismatch is simulated in the offset and trim rows (16 fixed seeds at every corner); the
+density runs have none. Release 0.3 adds the behavioural model (kumsid/model.py), whose bench takes
+every parameter from transistor benches at the corner and gives the SNDR, the trimmed offset over
+the seeds, the trim search in SystemVerilog (rtl/kumsid_trim.sv) with its Icarus bench and the
+stock OpenROAD flow, and the tester procedure (doc/tester_procedure.rst). The trim search on
+transistors, the mismatch runs of the whole modulator and the datasheet are still open
 (signoff/pending).
 
 ## Block diagram
@@ -41,7 +43,7 @@ to about 700 Hz.
 |---|---|---|---|
 | sampler (one a side) | circuits/sampler.spice | 7 | layout/sampler.tcl |
 | integrator 1 with OTA 1 | circuits/integrator1.spice, circuits/ota1.spice | 31 + 19 | layout/integrator1.tcl |
-| integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 9 + 19 | |
+| integrator 2 with OTA 2 | circuits/integrator2.spice, circuits/ota2.spice | 10 + 19 | |
 | summer | circuits/summer.spice | 17 | |
 | comparator | circuits/comparator.spice | 43 | |
 | trim DAC and reference divider | circuits/trim_dac.spice | 72 | |
@@ -145,7 +147,7 @@ of commit af1dbe4, which adds the trim logic's bench and flow and the model comp
 in 73 minutes of wall time (569 minutes of CPU). A density run
 alone at tt and 0.3 took 15.6 minutes with up to three other runs on the machine. The tries that
 brought it there, and those that lost decisions and were reverted, are in doc/design_notes.rst
-(Run time of the density run); the circuit has 289 MOS devices against the 200 planned.
+(Run time of the density run); the circuit has 294 MOS devices against the 200 planned.
 
 ## Set-up and use
 
