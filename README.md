@@ -78,76 +78,103 @@ a CK pin, which its devices no longer use since the recharge switch moved to CKB
 
 ## Results
 
-No figure here comes from the model alone; the model row compares it with the transistors. The sampler and integrator 1 are their extracted layouts in
-every bench that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic.
-Every other block is its schematic with estimated wire loads (signoff's table lists the
-whole-circuit rows as "met on the schematic"). No mismatch was simulated unless a row says so. Every
-figure below comes from the clean-clone CI run of commit 1c67c60 (2026-12-24), unless its row
-names another run. The clean-clone CI run of commit af1dbe4 gave the same worst figure (its report.json)
-for every row that both runs judged; the rows marked af1dbe4 are new in it. The model row compares the model's
-density, with the offset, trim step and reference that each density run reads, against that
-run's transistors.
+The SNDR row comes from the model, with every parameter measured on transistors at the corner by
+the model bench and the noise terms as estimates (kT/C, and .noise of both OTAs). Every other row
+comes from transistors. The sampler and integrator 1 are their extracted layouts in every bench
+that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic. Every
+other block is its schematic with estimated wire loads (signoff's table lists the whole-circuit
+rows as "met on the schematic"). Mismatch is simulated only in the offset and trim rows (16 fixed
+seeds). Every figure below comes from the clean-clone CI run of commit 100a112 (2026-12-24).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| density error, worst of 5 inputs | at most 1% of full scale | 0.120% | 0.132% | 0.132% |
-| decisions lost to the solver, density runs | 0 | 0 at each input | 0 at each input | 0 at each input |
-| settled integrator outputs, density runs, all inputs | within 0.35 to 0.75 V | 0.371 to 0.728 V | 0.411 to 0.706 V | 0.359 to 0.718 V |
-| sampler SFDR | at least 80 dB | 101.7 dB | 85.6 dB | 110.6 dB |
-| largest voltage across two terminals of a sampler device | at most 1.6 V | 1.460 V | 1.490 V | 1.424 V |
+| SNDR, model, worst of 10 tones at -3 dBFS | at least 78 dB | 80.54 dB | 81.71 dB | 80.22 dB |
+| density error, worst of 5 inputs | at most 1% of full scale | 0.107% | 0.120% | 0.132% |
+| decisions lost to the solver, density runs | 0 | 0 | 0 | 0 |
+| model against transistors, density runs, worst of 5 inputs | at most 1% of full scale | 0.037% | 0.037% | 0.049% |
+| sampler SFDR, extracted | at least 80 dB | 101.7 dB | 85.6 dB | 110.6 dB |
+| largest voltage across two terminals of a sampler device, extracted | at most 1.6 V | 1.460 V | 1.490 V | 1.424 V |
 | OTA 1 DC gain | at least 60 dB | 64.4 dB | 64.7 dB | 63.3 dB |
 | OTA 1 phase margin, worse phase | at least 60 degrees | 71.9 | 73.2 | 70.5 |
-| OTA 1 common-mode phase margin | at least 45 degrees | 84.7 | 84.7 | 84.6 |
+| OTA 1 common-mode phase margin | at least 45 degrees | 84.7 | 84.8 | 84.6 |
 | OTA 2 phase margin, worse phase | at least 60 degrees | 78.0 | 79.0 | 76.7 |
-| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 82.9 |
+| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 83.0 |
+| x1 high output at 0.35 V differential, extracted | at most 0.75 V | 0.724 V | 0.723 V | 0.720 V |
+| x1 low output at 0.35 V differential, extracted | at least 0.35 V | 0.374 V | 0.373 V | 0.370 V |
 | comparator resolve time | at most 20 ns | 1.57 ns | 3.01 ns | 1.09 ns |
 | clock gap for the comparator | at least 30 ns | 52.8 ns | 74.3 ns | 43.2 ns |
 | clock non-overlap | at least 1 ns | 2.41 ns | 3.49 ns | 1.63 ns |
-| start-up | at most 32 cycles | 16 | 16 | 18 |
-| power, 1.2 V and 27 C | at most 18 uW | 7.77 uW | | |
-| untrimmed offset, worst of 16 seeds and 5 conditions | at most 12 mV | 1.54 mV | 1.56 mV | 1.61 mV |
-| trim step, largest of the 31, worst of 16 seeds | at most 0.8 mV | 0.7927 mV | 0.7939 mV | 0.7925 mV |
-| trim step, smallest, worst of 16 seeds | at least 0 | 0.7788 mV | 0.7769 mV | 0.7792 mV |
-| trim span from the middle, smaller end, worst of 16 seeds | at least 12 mV | 12.149 mV | 12.132 mV | 12.155 mV |
-| test-mode shift of the offset | at most 0.1 mV | 0.024 mV | 0.017 mV | 0.064 mV |
-| test-mode leak from the driven inputs | at most 0.1 mV | 0 | 0 | 0 |
-| integrator 1 a1 error, extracted | at most 0.5% | 0.160% | 0.149% | 0.191% |
-| model against transistors, density runs, worst of 5 inputs (af1dbe4) | at most 1% of full scale | 0.024% | 0.024% | 0.037% |
-| trim logic bench failures, 69 cases (af1dbe4, Icarus) | 0 | 0 | | |
-| trim logic outputs unknown after reset (af1dbe4, Icarus) | 0 | 0 | | |
-| trim logic routing and antenna violations (af1dbe4, OpenROAD) | 0 | 0 | | |
-| trim logic setup and hold slack, 5% derate, worse of slow and fast (af1dbe4) | at least 0 | 389.7 ns, 0.187 ns | | |
+| start-up | at most 32 cycles | 16 | 18 | 18 |
+| power, 1.2 V and 27 C | at most 18 uW | 7.93 uW |  |  |
+| untrimmed offset, worst of 16 seeds and 7 conditions | at most 12 mV | 1.419 mV | 1.384 mV | 1.465 mV |
+| trimmed offset, worst of 16 seeds and 7 conditions | at most 1 mV | 0.495 mV | 0.759 mV | 0.381 mV |
+| trim step, largest of the 31, worst of 16 seeds | at most 0.8 mV | 0.7912 mV | 0.7901 mV | 0.7922 mV |
+| trim step, smallest, worst of 16 seeds | at least 0 | 0.7737 mV | 0.7743 mV | 0.7785 mV |
+| trim span from the middle, smaller end, worst of 16 seeds | at least 12 mV | 12.128 mV | 12.100 mV | 12.150 mV |
+| test-mode shift of the offset | at most 0.1 mV | 0.008 mV | 0.025 mV | 0.037 mV |
+| test-mode leak from the driven inputs | at most 0.1 mV | 0.000 mV | 0.000 mV | 0.000 mV |
+| integrator 1 a1 error, extracted | at most 0.5% | 0.196% | 0.177% | 0.231% |
+| trim logic bench failures (Icarus) | 0 | 0 |  |  |
+| trim logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |
+| trim logic routing and antenna violations (OpenROAD) | 0 | 0 |  |  |
+| trim logic setup slack, 5% derate, worse of slow and fast | at least 0 | 389.7 ns |  |  |
+| trim logic hold slack, 5% derate, worse of slow and fast | at least 0 | 0.187 ns |  |  |
 
-The untrimmed offset of each mismatch seed, the worst of its five conditions (27 C at 1.08, 1.2
-and 1.32 V, 0 C and 85 C at 1.2 V), in mV, from the same run:
+The SNDR record is 2^16 clock cycles after 1024 of settling, ten tones from 66 to 973 Hz with
+332 Hz among them, one noise draw for each (seed k + 1 for the k-th tone). The model bench read
+g = 8.96e-4, 8.29e-4 and 9.19e-4 (NTF zeros at 762, 733 and 772 Hz), a2 = 0.390, OTA gains of
+1657 and 1375 V/V at tt, and noise1 = 0.205, 0.186 and 0.238 mV rms a cycle at tt, ss_cold and
+ff_hot (kT/C and OTA 1 thermal, an estimate from .noise).
+
+The untrimmed offset of each mismatch seed, the worst of its seven conditions (27 C at 1.08, 1.2
+and 1.32 V, 0 C and 85 C at 1.2 V, 0 C at 1.08 V and 85 C at 1.32 V), in mV, from the same run:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.248 | 0.609 | 1.541 | 1.315 | 0.260 | 1.467 | 1.005 | 1.055 | 1.258 | 0.598 | 0.043 | 1.253 | 0.203 | 0.964 | 0.525 | 0.368 |
-| ss_cold | 0.599 | 0.549 | 1.451 | 1.280 | 0.250 | 1.407 | 0.995 | 1.103 | 1.556 | 0.538 | 0.075 | 1.192 | 0.353 | 0.905 | 0.490 | 0.358 |
-| ff_hot | 0.210 | 0.633 | 1.609 | 1.329 | 0.278 | 1.500 | 1.042 | 1.037 | 1.251 | 0.641 | 0.051 | 1.274 | 0.185 | 1.017 | 0.532 | 0.373 |
+| tt | 1.237 | 0.687 | 0.248 | 1.060 | 0.223 | 1.419 | 0.102 | 1.241 | 0.292 | 0.536 | 0.736 | 0.766 | 0.717 | 0.966 | 1.166 | 0.475 |
+| ss_cold | 1.152 | 0.664 | 0.284 | 1.011 | 0.282 | 1.384 | 0.283 | 1.343 | 0.272 | 0.633 | 0.704 | 1.159 | 0.854 | 0.946 | 1.231 | 0.555 |
+| ff_hot | 1.302 | 0.717 | 0.247 | 1.093 | 0.204 | 1.465 | 0.141 | 1.246 | 0.324 | 0.535 | 0.761 | 0.747 | 0.726 | 0.994 | 1.170 | 0.484 |
 
-The step between codes 15 and 16, which the integrator reads, ran from 0.777 to 0.794 mV over the
-48 runs. It is the step with the most spread over mismatch, about 0.45% sigma, so it is held inside
-0.774 to 0.800 mV over the 16 seeds but not at 3 sigma (doc/design_notes.rst). With no mismatch
-the trim bench at tt read a middle step of 0.792 mV (`signoff sim ... trim --corner tt --samples
-0`, commit 1c67c60). Both drawn blocks sign off with SIGNOFF PASS in the same CI run (DRC, LVS,
-their rows on the extraction, and the planted Ci1 wiring fault caught by LVS).
+The code that the trim search (kumsid/search.py, the search of rtl/kumsid_trim.sv) settles on at
+27 C and 1.2 V, on model bitstreams that carry the seed's integrator 1 offset, its trim levels and
+the input-referred share of its comparator offset:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 17 | 16 | 15 | 17 | 15 | 17 | 15 | 14 | 16 | 15 | 16 | 15 | 15 | 16 | 14 | 15 |
+| ss_cold | 17 | 16 | 15 | 17 | 15 | 17 | 15 | 14 | 16 | 15 | 16 | 15 | 15 | 16 | 14 | 15 |
+| ff_hot | 17 | 16 | 15 | 17 | 15 | 17 | 16 | 14 | 16 | 15 | 16 | 15 | 15 | 17 | 14 | 15 |
+
+The trimmed offset, the worst of the seven conditions with that code held, in mV:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.083 | 0.320 | 0.187 | 0.169 | 0.351 | 0.216 | 0.495 | 0.093 | 0.224 | 0.139 | 0.321 | 0.374 | 0.349 | 0.464 | 0.136 | 0.075 |
+| ss_cold | 0.292 | 0.305 | 0.148 | 0.449 | 0.308 | 0.182 | 0.425 | 0.192 | 0.394 | 0.247 | 0.279 | 0.759 | 0.479 | 0.465 | 0.105 | 0.120 |
+| ff_hot | 0.145 | 0.331 | 0.198 | 0.144 | 0.380 | 0.245 | 0.381 | 0.086 | 0.187 | 0.120 | 0.331 | 0.339 | 0.332 | 0.369 | 0.162 | 0.090 |
+
+The comparator offset of each seed at its own input, in mV. Through x2 and g it reaches the modulator
+input at 0.13 mV at most (comparator_share_mv), which the trimmed offset includes:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.711 | -1.336 | 8.125 | -0.892 | -7.561 | 7.368 | -3.014 | 1.920 | 6.569 | -3.664 | 7.019 | -3.061 | 0.982 | 21.598 | 0.790 | -13.177 |
+| ss_cold | -4.368 | -1.018 | 9.741 | -3.796 | -4.634 | 9.267 | 0.528 | -0.423 | 4.356 | -3.528 | 10.263 | -6.056 | -1.856 | 19.541 | 2.213 | -11.631 |
+| ff_hot | -1.553 | 0.656 | 6.801 | -2.103 | -8.162 | 8.796 | -7.510 | 1.331 | 5.053 | -5.471 | 8.279 | -4.629 | -1.966 | 20.946 | -0.852 | -15.034 |
+
+Both drawn blocks sign off with SIGNOFF PASS in the same CI run (DRC, LVS, their rows on the
+extraction, and the planted Ci1 wiring fault caught by LVS).
 
 ## Run time
 
-The 10 minutes aimed at for a density run on one thread, and the 45 minutes aimed at for CI, are
-not met. In the CI run of commit 1c67c60, eight runs at a time on 8 cores, the density runs took
-19.7, 19.5, 19.6, 19.7 and 20.3 minutes at tt (inputs -0.3, -0.6, 0, 0.3 and 0.6 of full scale),
-25.5, 24.8, 26.3, 25.5 and 23.3 minutes at ss_cold and 19.8, 19.1, 19.9, 20.0 and 19.8 minutes at
-ff_hot, and CI took 76 minutes of wall time (588 minutes of CPU), inside CI's 120. The clean-clone
-CI run of commit 6195b4b, whose changes since 1c67c60 are only in the documents, the crossings
-configuration and the pending list, passed in 67 minutes of wall time. The clean-clone CI run
-of commit af1dbe4, which adds the trim logic's bench and flow and the model comparison, passed
-in 73 minutes of wall time (569 minutes of CPU). A density run
-alone at tt and 0.3 took 15.6 minutes with up to three other runs on the machine. The tries that
-brought it there, and those that lost decisions and were reverted, are in doc/design_notes.rst
-(Run time of the density run); the circuit has 294 MOS devices against the 200 planned.
+The clean-clone CI run of commit 100a112, with an empty HOME, took 104 minutes of wall time and
+774 minutes of CPU on 8 cores. That is inside CI's 120 minutes but over the 90 minutes that CI is
+kept to, and a machine with fewer cores would take it past 120. The 48 trim runs (two more
+windows in each held condition, the combined extremes and a comparator reading a seed) and the 15
+density runs of 20 to 27 minutes each take most of it. The clean-clone CI run of commit af1dbe4
+took 73 minutes (569 minutes of CPU). The tries that brought the density run to its present
+time, and those that lost decisions and were reverted, are in doc/design_notes.rst (Run time of
+the density run); the circuit has 294 MOS devices against the 200 planned.
 
 ## Set-up and use
 
