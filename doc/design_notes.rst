@@ -600,7 +600,9 @@ Integrator 2 summing nodes without a common mode
 NTF zeros off their design frequency
    The model bench reads g from integrator 1 at 8.97e-4, 7.82e-4 and 9.14e-4 at tt, ss_cold and
    ff_hot (extracted, commit 8705481), against 7.6e-4 from 2.28 fF over 3 pF, so the NTF zeros lie
-   at 762, 712 and 770 Hz. The cause of the 18% excess at tt and ff_hot has not been found. Both
+   at 762, 712 and 770 Hz. The cause of the 18% excess at tt and ff_hot has not been found. The
+   extracted integrator 1 puts 3 to 6 fF from the CMFB sense nodes onto GP and GN, more than the
+   g capacitor itself, which is one candidate that has not been tested. Both
    ends keep the zeros inside the upper half of the band, where the worst tone stays above 80 dB.
 
 Start-up tail in the held conditions

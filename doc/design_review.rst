@@ -344,4 +344,5 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
      - minor
      - CPU minutes recorded beside wall time in the README. The model bench runs in CI (about
        2 minutes a corner); the tone and mismatch runs are make targets outside CI.
-     - CI's recorded time in the README.
+     - CI's recorded time in the README. The clean-clone CI run of commit 100a112 took 104
+       minutes and 774 CPU minutes, over the 90 minutes aimed at, so this is not met.
