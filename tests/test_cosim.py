@@ -66,8 +66,48 @@ def random_bits(count, seed=3):
 
 # VCD READING
 
-def test_vcd_reads_times_in_seconds_and_values(bench):
-    events = bench.read_vcd(CASES / "cosim_good.vcd")
+# A dump as ngspice's d_cosim writes it, and the same dump spoilt in one place each
+DUMP = """$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! dclk $end
+$var wire 1 " dbit $end
+$var wire 1 # ddone $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+0#
+$end
+#2500000
+1!
+#4453125
+0!
+#4500000
+1"
+#6406250
+1!
+#6406251
+1#
+"""
+SPOILT = {
+    "no_timescale": DUMP.replace("$timescale 1 ps $end", ""),
+    "backwards": DUMP.replace("#4500000", "#4400000"),
+    "unknown_node": DUMP.replace('#4500000\n1"', "#4500000\n1?"),
+    "wide": DUMP.replace('$var wire 1 " dbit', '$var wire 5 " dbit'),
+    "cut": DUMP[:DUMP.index("$enddefinitions")],
+    "missing": None,
+}
+
+
+def dump(folder, text):
+    path = Path(folder) / "logic.vcd"
+    if text is not None:
+        path.write_text(text)
+    return path
+
+
+def test_vcd_reads_times_in_seconds_and_values(bench, tmp_path):
+    events = bench.read_vcd(dump(tmp_path, DUMP))
     assert sorted(events) == ["dbit", "dclk", "ddone"]
     times, values = events["dclk"]
     assert times == pytest.approx([0, 2.5e-6, 4.453125e-6, 6.40625e-6])
@@ -80,11 +120,10 @@ def test_vcd_reads_times_in_seconds_and_values(bench):
     assert list(bench.rising(events, "dclk")) == pytest.approx([2.5e-6, 6.40625e-6])
 
 
-@pytest.mark.parametrize("case", ["cosim_no_timescale.vcd", "cosim_backwards.vcd", "cosim_unknown_node.vcd",
-                                  "cosim_wide.vcd", "cosim_cut.vcd", "cosim_missing.vcd"])
-def test_garbled_or_missing_vcd_fails(bench, case):
+@pytest.mark.parametrize("case", sorted(SPOILT))
+def test_garbled_or_missing_vcd_fails(bench, case, tmp_path):
     with pytest.raises(bench.BenchError):
-        bench.read_vcd(CASES / case)
+        bench.read_vcd(dump(tmp_path, SPOILT[case]))
 
 
 def test_bus_is_read_msb_first_and_unknown_bits_give_none(bench):
