@@ -10,7 +10,6 @@ import pytest
 from kumsid import sim
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 PERIOD = sim.PERIOD
 FIRST_EDGE = 2.5e-6
 RELEASE = 4
