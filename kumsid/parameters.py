@@ -499,25 +499,33 @@ def integrator2(header, netlist, folder, temp=None, vdd=None):
     return float(found["x1"])
 
 
+def _loads(header, netlist, cell):
+    """Ci, the whole top-plate capacitance and Cs of the integrator around the OTA `cell`, in F."""
+    found = capacitors(header, netlist)
+    if cell == "ota1":
+        return found["ci1"], found["cs1"] + found["trim"] + found["g"] + found["parasitic"], found["cs1"]
+    if cell == "ota2":
+        return found["ci2"], found["cs2"], found["cs2"]
+    raise ValueError(f"{cell} is not ota1 or ota2")
+
+
+def _ota(cell):
+    """Supply, bias, reference levels and integrating-phase clocks around the OTA `cell`."""
+    return ["VDD VDD 0 {vdd}", "IBIAS 0 IBIAS 1u", "RBIAS 0 IBIAS 10Meg", "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
+            "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}", "VPH2B PH2B 0 0",
+            f"XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 PH2B VBP VBN VCP VCN {cell}"]
+
+
 def ota_gain(header, netlist, folder, cell, temp=None, vdd=None):
     """Differential DC gain (V/V) of the OTA schematic `cell` (ota1 or ota2) with the bias, in its
     integrating phase with its integrator's capacitors, read at 1 Hz as the OTA benches read it."""
-    found = capacitors(header, netlist)
-    if cell == "ota1":
-        feedback, sampling = found["ci1"], found["cs1"] + found["trim"] + found["g"] + found["parasitic"]
-    elif cell == "ota2":
-        feedback, sampling = found["ci2"], found["cs2"]
-    else:
-        raise ValueError(f"ota_gain: {cell} is not ota1 or ota2")
+    feedback, sampling, _ = _loads(header, netlist, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / f"{cell}.txt"
     data.unlink(missing_ok=True)
     text = _head(header, netlist, f"{cell} DC gain", ".options method=gear reltol=1e-4 rshunt=1e12")
-    text += ["VDD VDD 0 {vdd}", "IBIAS 0 IBIAS 1u", "RBIAS 0 IBIAS 10Meg", "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
-             "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VVCMI VCMIS 0 0.35", "RVCMI VCMIS VCMI 1k",
-             "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}", "VPH2B PH2B 0 0",
-             f"XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 PH2B VBP VBN VCP VCN {cell}",
+    text += [*_ota(cell), "VVCMI VCMIS 0 0.35", "RVCMI VCMIS VCMI 1k",
              "* INTEGRATING PHASE",
              f"CIP SUMP OUTN {feedback:.6e}", f"CIN SUMN OUTP {feedback:.6e}",
              f"CSP SUMP VCMI {sampling:.6e}", f"CSN SUMN VCMI {sampling:.6e}",
@@ -620,20 +628,12 @@ def ota_noise(header, netlist, folder, cell, temp=None, vdd=None):
     The flicker v is the OTA's input-referred 1/f density with its inputs on 1 F, as
     tools/ota1_noise.py holds them, fitted between 30 Hz and 1 kHz. On 1 F the gate-leakage shot noise
     of the input pair adds nothing, where an open summing node would turn it into a 1/f^2 rise."""
-    found = capacitors(header, netlist)
-    if cell == "ota1":
-        feedback, sampling, input_capacitor = found["ci1"], found["cs1"] + found["trim"] + found["g"] + found["parasitic"], found["cs1"]
-    elif cell == "ota2":
-        feedback, sampling, input_capacitor = found["ci2"], found["cs2"], found["cs2"]
-    else:
-        raise ValueError(f"ota_noise: {cell} is not ota1 or ota2")
+    feedback, sampling, input_capacitor = _loads(header, netlist, cell)
     referral = sampling / input_capacitor
     devices = _mos_devices(netlist, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    common = ["VDD VDD 0 {vdd}", "IBIAS 0 IBIAS 1u", "RBIAS 0 IBIAS 10Meg", "XBIAS VDD 0 IBIAS VBP VBN VCP VCN bias",
-              "VVOCM VOCMS 0 0.55", "RVOCM VOCMS VOCM 200k", "VVCMI VCMI 0 0.35", "VPH1 PH1 0 0", "VPH2 PH2 0 {vdd}", "VPH2B PH2B 0 0",
-              f"XOTA VDD 0 INP INN OUTP OUTN VOCM PH1 PH2 PH2B VBP VBN VCP VCN {cell}",
+    common = [*_ota(cell), "VVCMI VCMI 0 0.35",
               "EFBP FEEDP VCMI OUTN VOCM 1", "EFBN FEEDN VCMI OUTP VOCM 1",
               "ECMP CMHALF VBP OUTP VOCM 0.5", "ECMN FEEDCM CMHALF OUTN VOCM 0.5", "LCM XOTA.CMFB FEEDCM 1e12"]
     options = ".options method=gear reltol=1e-4 rshunt=1e12"
