@@ -1,17 +1,20 @@
 .subckt kumsid VDD VSS INP INN VREFP VREFN IBIAS CLK TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIT
 
-* CLOCKS
-XCLK VDD VSS CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen
-
 * SAMPLERS
+* ngspice draws mismatch in netlist order. The samplers, integrator 1, the trim DAC and the bias
+* come first, in the order of the offset readings' deck, so that a seed gives them the same devices
+* in both decks and a trim code read there holds here.
 XSP VDD VSS INP BP P1S P1SB VCM sampler
 XSN VDD VSS INN BN P1S P1SB VCM sampler
 
 * LOOP FILTER
 XI1 VDD VSS BP BN X1P X1N VT VM X2P X2N D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM VBP VBN VCP VCN integrator1
-XI2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 P2B VCMI VOCM VBP VBN VCP VCN integrator2
 XTRIM VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VT VM VCMI VOCM VCM trim_dac
 XBIAS VDD VSS IBIAS VBP VBN VCP VCN bias
+XI2 VDD VSS X1P X1N X2P X2N P1 P1B P1A P2 P2B VCMI VOCM VBP VBN VCP VCN integrator2
+
+* CLOCKS
+XCLK VDD VSS CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen
 
 * QUANTISER
 XSUM VDD VSS INP INN X1P X1N X2P X2N CP CN P1A P1EB P1U P1UB P2 VCM summer

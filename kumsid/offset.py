@@ -46,16 +46,18 @@ def bench_phases():
 def circuit(clocks=True):
     """Integrator 1 with its samplers, trim DAC, clocks (or bench phases) and bias.
 
+    The blocks come in the order of the macro's netlist, which sets the mismatch draw of a seed.
+
     x2 is held at the output common mode, so the g path adds no charge, and the next stage is
     represented by its capacitance (Cs2 and the summer branch) on each output."""
     return [
-        *(["XCLK VDD 0 CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen"] if clocks
-          else bench_phases()),
+        *([] if clocks else bench_phases()),
         "XSP VDD 0 INP BP P1S P1SB VCM sampler",
         "XSN VDD 0 INN BN P1S P1SB VCM sampler",
         f"XI1 VDD 0 BP BN X1P X1N VT VM VOCM VOCM D DB P1 P1B P1A P2 P2B P2D P1T VCMI VCM VREFP VREFN VOCM {BIAS} integrator1",
         "XTRIM VDD 0 VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VT VM VCMI VOCM VCM trim_dac",
         f"XBIAS VDD 0 IBIAS {BIAS} bias",
+        *(["XCLK VDD 0 CLK TEST P1 P1B P1A P1AB P2 P2B P2D P2DB P1S P1SB P1T P1U P1UB P1EB clockgen"] if clocks else []),
         "* NEXT STAGE",
         "XLP X1P 0 cap_cmim w=15.7u l=15.7u",
         "XLN X1N 0 cap_cmim w=15.7u l=15.7u",
