@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch
 
 setup: build/.setup
 
@@ -54,6 +54,12 @@ flow:
 # Whole modulator in test mode with the trim logic in Icarus through d_cosim
 cosim: setup layout
 	signoff sim signoff/kumsid.toml cosim --corner tt
+
+# Density bench on the two mismatch seeds with the largest offsets at every corner; results in
+# doc/mismatch_results.rst
+JOBS ?= 8
+mismatch: setup layout
+	$(PYTHON) tools/mismatch.py --jobs $(JOBS)
 
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout
