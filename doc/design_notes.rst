@@ -615,3 +615,15 @@ Start-up tail in the held conditions
    difference was the tail of x1, not the circuit. The trim bench now reads each held condition
    once and leaves that window out, and takes the second. That leaves about 0.08 mV of tail at
    0 C and 1.08 V in the trimmed figure at ss_cold, and costs six windows of six cycles a run.
+
+Mismatch draw follows the netlist order
+   ngspice draws every agauss value of the kit's mismatch sections in the order in which it
+   expands the instances, so a seed only gives a block the same devices in two decks when the
+   same instances come before it. Two rppd resistors drawn with seed 6 swapped their values when
+   a third was put ahead of them. The macro netlist had the clock generator first, while the trim
+   bench's deck has no clock generator, so a trim code read on a seed was read on another sample
+   of integrator 1 than the whole modulator of the same seed. The macro now instantiates the
+   samplers, integrator 1, the trim DAC and the bias first, in the order of the offset readings'
+   deck, and the clock generator follows them there too. The expanded decks (ngspice listing) of
+   the trim bench and of the density bench with seed 6 at tt then give the same delvto to every
+   device of integrator 1 that we compared. The comparator is still drawn in a deck of its own.
