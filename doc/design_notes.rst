@@ -625,5 +625,6 @@ Mismatch draw follows the netlist order
    of integrator 1 than the whole modulator of the same seed. The macro now instantiates the
    samplers, integrator 1, the trim DAC and the bias first, in the order of the offset readings'
    deck, and the clock generator follows them there too. The expanded decks (ngspice listing) of
-   the trim bench and of the density bench with seed 6 at tt then give the same delvto to every
-   device of integrator 1 that we compared. The comparator is still drawn in a deck of its own.
+   the trim bench and of the density bench with seed 6 at tt then give the same delvto to the 51
+   devices of integrator 1 that we compared (the listing's lines of the other five were broken by
+   warnings and were not read). The comparator is still drawn in a deck of its own.
