@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim results plots
 
 setup: build/.setup
 
@@ -68,3 +68,14 @@ noise: setup
 pictures: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/sampler.gds sampler doc/layout_sampler.png
 	$(PYTHON_EXE) tools/layout_png.py build/layout/integrator1.gds integrator1 doc/layout_integrator1.png
+
+# RECORDED RESULTS
+# Figures of a finished signoff run into doc/results/ci_figures.csv, as in:
+# make results RUN=build/signoff/kumsid COMMIT=100a112 DATE=2026-12-24
+RUN ?= build/signoff/kumsid
+results: setup
+	$(PYTHON) tools/ci_results.py $(RUN) --commit $(COMMIT) --date $(DATE)
+
+# Datasheet plots (doc/datasheet_*.png) from the record and the model
+plots: setup
+	$(PYTHON) tools/datasheet_plots.py
