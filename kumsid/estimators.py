@@ -156,6 +156,17 @@ def sndr_db(bits_or_samples, fs, band, signal_hz=None):
     return float(10.0 * math.log10(signal_power / noise_power))
 
 
+def spectrum_dbfs(samples):
+    """Power of each bin up to half the rate, in dB against a full-scale sine (amplitude 1), with
+    the window of sndr_db, and the level in the same units of white noise of unit variance."""
+    samples = _record(samples, "samples", minimum=64)
+    window = signal.windows.general_cosine(samples.size, WINDOW_COEFFICIENTS, sym=False)
+    scale = (window.sum() / 2) ** 2
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2 / scale
+    white = 10.0 * math.log10(np.sum(window ** 2) / scale)
+    return 10.0 * np.log10(np.maximum(power, 1e-30)), white
+
+
 def _tone_offset(samples, tone, harmonics=8):
     """Frequency offset of the tone from its bin and its standard error, in bins.
 

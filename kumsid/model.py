@@ -211,6 +211,22 @@ def ntf_zero_hz(parameters):
     return float(abs(np.angle(roots[0])) * CLOCK / (2 * np.pi))
 
 
+def ntf(parameters, frequency):
+    """|NTF| at the frequencies given (Hz), the quantiser taken as a unit gain.
+
+    From the loop's equations, NTF = D / (D + reference a1 (c1 (z - p2) + c2 a2)) with
+    D = (z - p1)(z - p2) + g a2."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not np.all(np.isfinite(frequency)):
+        raise ValueError("frequency: expected finite values")
+    p = parameters
+    z = np.exp(2j * np.pi * frequency / CLOCK)
+    leak1 = 1 - p.a1 / p.gain1
+    leak2 = 1 - p.a2 / p.gain2
+    loop = (z - leak1) * (z - leak2) + p.g * p.a2
+    return np.abs(loop / (loop + p.reference * p.a1 * (p.c1 * (z - leak2) + p.c2 * p.a2)))
+
+
 def sndr(parameters, bin_, count=2 ** 16, level_dbfs=-3.0, seed=1, settle=1024):
     """SNDR in the band for one tone of the record, from one noise draw."""
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)

@@ -11,6 +11,7 @@ from kumsid.estimators import (
     read_columns,
     sfdr_db,
     sndr_db,
+    spectrum_dbfs,
     triangular_density,
     triangular_weights,
 )
@@ -327,3 +328,26 @@ def test_sampler_post_fails_on_bad_record(tmp_path, monkeypatch, capsys, case):
         (tmp_path / "sampler_held.txt").write_bytes((CASES / case).read_bytes())
     status, _ = run_post(tmp_path, monkeypatch, capsys)
     assert isinstance(status, str) and status.startswith("sampler_post:")
+
+
+# SPECTRUM
+
+def test_spectrum_reads_a_half_scale_sine_at_minus_6_dbfs():
+    count = 2 ** 14
+    power, _ = spectrum_dbfs(0.5 * np.sin(2 * np.pi * 101 * np.arange(count) / count))
+    assert int(np.argmax(power)) == 101
+    assert power.max() == pytest.approx(-6.02, abs=0.01)
+
+
+def test_spectrum_gives_the_level_of_white_noise():
+    variance = 0.25
+    samples = np.random.default_rng(1).standard_normal(2 ** 14) * math.sqrt(variance)
+    power, white = spectrum_dbfs(samples)
+    mean = 10 * math.log10(np.mean(10 ** (power[20:] / 10)))
+    assert mean == pytest.approx(white + 10 * math.log10(variance), abs=0.3)
+
+
+@pytest.mark.parametrize("samples", [None, [0.1] * 10, [0.0] * 63 + [float("nan")]])
+def test_spectrum_refuses_a_bad_record(samples):
+    with pytest.raises(ValueError):
+        spectrum_dbfs(samples)

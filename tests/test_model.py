@@ -156,3 +156,28 @@ def test_an_unknown_parameter_fails():
 def test_a_short_level_table_fails():
     with pytest.raises(ValueError):
         dataclasses.replace(IDEAL, trim_levels=(0.0,) * 31)
+
+
+# NOISE TRANSFER FUNCTION
+
+def test_ntf_of_the_ideal_loop_reaches_four_at_half_the_rate():
+    # c2 = 7.7 gives a1 a2 c2 = 1.001, which takes 0.1% off the ideal 4
+    assert model.ntf(IDEAL, [model.CLOCK / 2])[0] == pytest.approx(4.0, rel=2e-3)
+
+
+def test_ntf_rises_as_a_second_order_difference_above_the_zeros():
+    frequency = 10e3
+    expected = (2 * math.sin(math.pi * frequency / model.CLOCK)) ** 2
+    assert model.ntf(IDEAL, [frequency])[0] == pytest.approx(expected, rel=0.02)
+
+
+def test_ntf_is_smallest_at_its_zeros_and_g_a2_at_dc():
+    frequency = np.linspace(100, 2000, 1901)
+    smallest = frequency[np.argmin(model.ntf(IDEAL, frequency))]
+    assert smallest == pytest.approx(model.ntf_zero_hz(IDEAL), abs=2)
+    assert model.ntf(IDEAL, [0.0])[0] == pytest.approx(IDEAL.g * IDEAL.a2, rel=0.01)
+
+
+def test_ntf_refuses_a_garbled_frequency():
+    with pytest.raises(ValueError):
+        model.ntf(IDEAL, [100.0, float("nan")])
