@@ -1,0 +1,272 @@
+Kumsid datasheet
+================
+
+Kumsid is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator,
+delivered as a hard macro for IHP SG13G2. It converts a differential input of +-0.6 V around 0.6 V
+into a bitstream at 256 kHz, for a 1 kHz band (OSR 128), from one supply of 1.08 to 1.32 V. Its
+input-referred offset is trimmed by a 5-bit code that the production tester finds with the macro's
+own trim search and then programs into the TRIM pins. A decimation filter is not part of the
+macro.
+
+The loop filter is a cascade of two delaying integrators with input feed-forward (CIFF). The input
+reaches the comparator directly, so the integrators carry only shaped quantisation error. A small
+path (g) from the second integrator into the first moves both zeros of the noise transfer function
+from DC to about 750 Hz.
+
+::
+
+               +------------------- summer (1 : 6 : 7.7) -------------------+
+               |                        ^                   ^               v
+  INP, INN ----+--> sampler ---> integrator 1 ---x1---> integrator 2 --x2  comparator --> capture --> BIT
+                  (bootstrapped)  (OTA 1, Cs1 1 pF,      (OTA 2)     |   (StrongARM,     flip-flop
+                                   Ci1 3 pF) <------ g --------------+    SR latch)        |
+                                    ^      ^                                               |
+                     reference DAC -+      +- trim DAC (+-12 mV, 32 levels) <-- TRIM[4:0]  |
+                        ^    ^                     ^                                       |
+                        |    +---------------------|------------ D, DB --------------------+
+  VREFP, VREFN ---------+---- reference divider ---+ (common modes, trim ladder)
+
+  CLK --> clock generator (P1, P1A, P2, P2D)        IBIAS --> bias (both OTAs)
+
+Pins
+----
+
+=============  =========  ===================================================================
+pin            direction  function
+=============  =========  ===================================================================
+VDD, VSS       supply     one supply for the analog blocks and the logic
+INP, INN       analog in  differential input, 0.3 to 0.9 V each, common mode 0.6 V
+VREFP, VREFN   analog in  references for the DAC and the trim divider, 0.9 V and 0.3 V
+IBIAS          analog in  bias current into the pin
+CLK            in         clock, VDD logic levels
+TEST           in         1 holds the samplers off and samples an internal 0.6 V node
+TRIM[4:0]      in         trim code, offset binary (0 trims by -12 mV, 31 by +12 mV)
+BIT            out        bitstream, 1 for a positive decision
+=============  =========  ===================================================================
+
+The trim search logic (RST_N in, CODE[4:0] and DONE out) is synthesised and routed as a block of its
+own. Its tie-in to the analog top, where it drives the trim DAC while TEST is high, is not drawn
+yet, so the pins above are those of the analog macro alone. TRIM[4:0] must always be driven, because
+the macro has no default code.
+
+Operating conditions
+--------------------
+
+The figures in this datasheet were simulated with the sources below, which are also the conditions
+the macro is specified for.
+
+=======================  ==================================================================
+item                     condition
+=======================  ==================================================================
+supply                   1.08 to 1.32 V
+junction temperature     0 to 85 C
+references               0.9 V and 0.3 V, each through 1 kOhm, no external decoupling
+input source             1 kOhm a side, with 1 pF to ground at each pin
+full scale               +-0.6 V differential
+bias current             1 uA into IBIAS, from a source with 10 MOhm in parallel
+clock                    256 kHz, 50% duty, 2 ns edges through 500 Ohm
+BIT load                 20 fF
+=======================  ==================================================================
+
+The reference pins carry the current of the trim divider. Through 1 kOhm this gives a gain error of
+about 0.17%, which the model takes from the transistor benches (its reference parameter).
+
+Timing of BIT
+-------------
+
+The comparator fires when CLK falls. The decision is held by an SR latch and taken into a capture
+flip-flop on the rising edge of the internal phase P2, which follows the falling edge of CLK by the
+comparator gap. BIT and the reference DAC both follow the capture flip-flop, so BIT changes once a
+cycle, shortly after P2 rises, and holds until the next P2.
+
+=====================================  ================================================================
+instant                                event
+=====================================  ================================================================
+CLK rises                              P1 starts, the input and the summer are sampled
+CLK falls                              the summer opens and the comparator fires
+CLK falls + 43 to 74 ns                P2 rises, the capture flip-flop and BIT take the new decision
+next CLK rises                         BIT is sampled here (the trim logic samples on this edge)
+next CLK rises + a quarter period      the whole-modulator benches read BIT here
+=====================================  ================================================================
+
+The comparator gap (P1A falling to P2 rising) is the clock generator bench's figure over the three
+corners. The delay of the capture flip-flop and the BIT driver was not simulated on its own. In the
+density runs every BIT read a quarter period after the rising edge of CLK agreed with the sign of
+the comparator input (no decision lost at any corner or input).
+
+Offset trim on the tester
+-------------------------
+
+The tester runs the trim search once a part, at 27 C and 1.2 V, reads the code and programs it into
+TRIM[4:0]. The sequence, its timing and the failure cases are given in the tester procedure
+(doc/tester_procedure.rst). The search takes 10384 clock cycles (40.6 ms at 256 kHz).
+
+Results
+-------
+
+Every figure below comes from the clean-clone CI run of commit 100a112 (2026-12-24), that is
+`signoff run signoff/kumsid.toml` in a fresh clone, kept in doc/results/ci_figures.csv by
+tools/ci_results.py. The column "from" tells how each figure was made:
+
+- model: the behavioural model (kumsid/model.py), with every parameter measured by transistor
+  benches at the same corner. Its noise terms (kT/C, and the thermal and 1/f noise of both OTAs) are
+  an estimate from .noise, because ngspice has no periodic noise analysis.
+- extracted core: the whole modulator on transistors, with both samplers and integrator 1 (with
+  OTA 1 and its capacitor array) as their extracted layouts and every other block as its schematic
+  with estimated wire loads.
+- extracted block: the sampler or integrator 1 alone, extracted.
+- block, model: offsets read on the extracted block and carried through the trim search by the
+  model.
+- schematic: the block's schematic with estimated wire loads.
+
+Mismatch is simulated only in the offset and trim rows (16 fixed seeds). The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 85 C, fast
+resistors and capacitors). Where a row covers several inputs or seeds, the worst is given.
+
+=============================================================  ================  ===========  =========  =========  =========
+figure                                                         from              required     tt         ss_cold    ff_hot
+=============================================================  ================  ===========  =========  =========  =========
+SNDR in 1 kHz, worst of 10 tones at -3 dBFS (dB)               model             >= 78        80.54      81.71      80.22
+NTF zeros (Hz)                                                 model                          762        733        772
+noise at the input, kT/C and OTA 1 thermal (mV rms a cycle)    model, estimate                0.205      0.186      0.238
+density error, worst of 5 DC inputs (% of full scale)          extracted core    <= 1         0.107      0.120      0.132
+decisions lost, density runs                                   extracted core    0            0          0          0
+model against transistors, density (% of full scale)           model, core       <= 1         0.037      0.037      0.049
+start-up after the supply ramp (clock cycles)                  extracted core    <= 32        16         18         18
+sampler SFDR, full-scale 1 kHz tone (dB)                       extracted block   >= 80        101.7      85.6       110.6
+largest voltage across a sampler device (V)                    extracted block   <= 1.6       1.460      1.490      1.424
+x1 output high at 0.35 V differential (V)                      extracted block   <= 0.75      0.724      0.723      0.720
+x1 output low at 0.35 V differential (V)                       extracted block   >= 0.35      0.374      0.373      0.370
+OTA 1 DC gain (dB)                                             schematic         >= 60        64.4       64.7       63.3
+OTA 1 phase margin, worse phase (degrees)                      schematic         >= 60        71.9       73.2       70.5
+OTA 1 common-mode phase margin (degrees)                       schematic         >= 45        84.7       84.8       84.6
+OTA 2 phase margin, worse phase (degrees)                      schematic         >= 60        78.0       79.0       76.7
+OTA 2 common-mode phase margin (degrees)                       schematic         >= 45        82.7       83.1       83.0
+comparator resolve time for 10 uV (ns)                         schematic         <= 20        1.57       3.01       1.09
+comparator gap, P1A falling to P2 rising (ns)                  schematic         >= 30        52.8       74.3       43.2
+clock non-overlap (ns)                                         schematic         >= 1         2.41       3.49       1.63
+untrimmed offset, worst of 16 seeds (mV)                       extracted block   <= 12        1.419      1.384      1.465
+trimmed offset, worst of 16 seeds (mV)                         block, model      <= 1         0.495      0.759      0.381
+trim step, largest of 31, worst seed (mV)                      extracted block   <= 0.8       0.7912     0.7901     0.7922
+trim step, smallest of 31, worst seed (mV)                     extracted block   > 0          0.7737     0.7743     0.7785
+trim span from the middle code, smaller end (mV)               extracted block   >= 12        12.128     12.100     12.150
+offset shift in test mode (mV)                                 extracted block   <= 0.1       0.008      0.025      0.037
+input leak in test mode (mV)                                   extracted block   <= 0.1       0.000      0.000      0.000
+power at 1.2 V and 27 C (uW)                                   extracted core    <= 18        7.93
+=============================================================  ================  ===========  =========  =========  =========
+
+The offset, trim and test-mode rows read the drift of integrator 1 with both samplers (extracted) and
+the trim DAC and bias (schematics). The offset rows take each seed at seven conditions (27 C at 1.08, 1.2 and 1.32 V, 0 C and 85 C at 1.2 V, 0 C at 1.08 V and
+85 C at 1.32 V). The trim code is found at 27 C and 1.2 V by the trim search run on the model, which
+carries the seed's measured offset, its trim levels and the input-referred share of its comparator
+offset, and that code is then held at the other six conditions.
+
+Output spectrum
+~~~~~~~~~~~~~~~
+
+.. image:: datasheet_spectrum.png
+
+The spectrum is the model's at ff_hot, the corner with the lowest SNDR, for the tone that the model
+bench found worst there, with the NTF drawn for a white quantisation error of variance 1/3. The
+plot is recomputed by `make plots` from the parameters as the model bench printed them (six
+significant digits). The bench itself ran with the unrounded values, and the single-bit loop turns
+that small difference into another noise draw, so its title gives both SNDR figures. One tone
+spreads by about 1 dB from draw to draw.
+
+.. image:: datasheet_sndr_level.png
+
+SNDR against input level, from the model with the parameters of each corner, for a 332 Hz tone over
+2^16 cycles with one noise draw a level. The SNDR peaks near -3 dBFS and falls steeply above
+-2 dBFS, where the loop begins to overload.
+
+Density against a DC input
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet_density.png
+
+The density error of the whole modulator on transistors (extracted core, trim code applied, no
+mismatch), 256 cycles after 32, with the model at the same corner and inputs beside it.
+
+Offset over the mismatch seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet_offsets.png
+
+Each value is the worst of the seven conditions for that seed, in mV. The code is the one the trim
+search settles on at 27 C and 1.2 V.
+
+======  ======  =======  ======  ======  =======  ======  ====  =======  ======
+\       untrimmed                trimmed                  code
+------  -----------------------  -----------------------  ---------------------
+seed    tt      ss_cold  ff_hot  tt      ss_cold  ff_hot  tt    ss_cold  ff_hot
+======  ======  =======  ======  ======  =======  ======  ====  =======  ======
+1       1.237   1.152    1.302   0.083   0.292    0.145   17    17       17
+2       0.687   0.664    0.717   0.320   0.305    0.331   16    16       16
+3       0.248   0.284    0.247   0.187   0.148    0.198   15    15       15
+4       1.060   1.011    1.093   0.169   0.449    0.144   17    17       17
+5       0.223   0.282    0.204   0.351   0.308    0.380   15    15       15
+6       1.419   1.384    1.465   0.216   0.182    0.245   17    17       17
+7       0.102   0.283    0.141   0.495   0.425    0.381   15    15       16
+8       1.241   1.343    1.246   0.093   0.192    0.086   14    14       14
+9       0.292   0.272    0.324   0.224   0.394    0.187   16    16       16
+10      0.536   0.633    0.535   0.139   0.247    0.120   15    15       15
+11      0.736   0.704    0.761   0.321   0.279    0.331   16    16       16
+12      0.766   1.159    0.747   0.374   0.759    0.339   15    15       15
+13      0.717   0.854    0.726   0.349   0.479    0.332   15    15       15
+14      0.966   0.946    0.994   0.464   0.465    0.369   16    16       17
+15      1.166   1.231    1.170   0.136   0.105    0.162   14    14       14
+16      0.475   0.555    0.484   0.075   0.120    0.090   15    15       15
+======  ======  =======  ======  ======  =======  ======  ====  =======  ======
+
+Power
+-----
+
+Power is simulated on the whole modulator (extracted core) at tt, 1.2 V and 27 C, clocked at
+256 kHz with zero input, over 64 cycles after 16 of start-up. It counts the supply, both references
+and the IBIAS source. The charge of the CLK, TEST and TRIM inputs is left to the logic that drives
+them.
+
+==========================================  ======
+source                                      uW
+==========================================  ======
+VDD                                         7.40
+VREFP and VREFN, with the reference charge  0.30
+IBIAS at its pin                            0.22
+total                                       7.93
+==========================================  ======
+
+Area
+----
+
+Only the core is drawn so far. The areas are those of the drawn cells in the same CI run
+(`signoff run` on signoff/sampler.toml and signoff/integrator1.toml, both with SIGNOFF PASS in DRC
+and LVS).
+
+==================================================  ===========
+block                                               um2
+==================================================  ===========
+sampler, one a side                                 264.69
+integrator 1 with OTA 1 and its capacitor array     44438
+==================================================  ===========
+
+.. image:: layout_sampler.png
+
+.. image:: layout_integrator1.png
+
+The pictures are made from the drawn GDS by `make pictures`.
+
+Mismatch through the whole modulator
+------------------------------------
+
+The results of the whole modulator run with mismatch are recorded in doc/mismatch.rst.
+
+A tone through the whole modulator
+----------------------------------
+
+The results of a tone run through the whole modulator on transistors are recorded in doc/tone.rst.
+
+Trim search on transistors
+--------------------------
+
+The results of the trim search run on the whole modulator on transistors, with the trim logic in
+Icarus, are recorded in doc/testmode_cosim.rst.
