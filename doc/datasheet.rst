@@ -52,8 +52,7 @@ the macro has no default code.
 Operating conditions
 --------------------
 
-The figures in this datasheet were simulated with the sources below, which are also the conditions
-the macro is specified for.
+The macro is specified, and was simulated, with the sources below.
 
 =======================  ==================================================================
 item                     condition
@@ -62,7 +61,7 @@ supply                   1.08 to 1.32 V
 junction temperature     0 to 85 C
 references               0.9 V and 0.3 V, each through 1 kOhm, no external decoupling
 input source             1 kOhm a side, with 1 pF to ground at each pin
-full scale               +-0.6 V differential
+full scale               +-0.6 V differential (0 dBFS is a sine of 0.6 V peak)
 bias current             1 uA into IBIAS, from a source with 10 MOhm in parallel
 clock                    256 kHz, 50% duty, 2 ns edges through 500 Ohm
 BIT load                 20 fF
@@ -84,7 +83,7 @@ instant                                event
 =====================================  ================================================================
 CLK rises                              P1 starts, the input and the summer are sampled
 CLK falls                              the summer opens and the comparator fires
-CLK falls + 43 to 74 ns                P2 rises, the capture flip-flop and BIT take the new decision
+about 43 to 74 ns after CLK falls       P2 rises, the capture flip-flop and BIT take the new decision
 next CLK rises                         BIT is sampled here (the trim logic samples on this edge)
 next CLK rises + a quarter period      the whole-modulator benches read BIT here
 =====================================  ================================================================
@@ -99,14 +98,16 @@ Offset trim on the tester
 
 The tester runs the trim search once a part, at 27 C and 1.2 V, reads the code and programs it into
 TRIM[4:0]. The sequence, its timing and the failure cases are given in the tester procedure
-(doc/tester_procedure.rst). The search takes 10384 clock cycles (40.6 ms at 256 kHz).
+(doc/tester_procedure.rst).
 
 Results
 -------
 
 Every figure below comes from the clean-clone CI run of commit 100a112 (2026-12-24), that is
 `signoff run signoff/kumsid.toml` in a fresh clone, kept in doc/results/ci_figures.csv by
-tools/ci_results.py. The column "from" tells how each figure was made:
+tools/ci_results.py. The plots are drawn from that record by `make plots` (tools/datasheet_plots.py),
+which reruns the model with the parameters recorded at each corner. The column "from" tells how each
+figure was made:
 
 - model: the behavioural model (kumsid/model.py), with every parameter measured by transistor
   benches at the same corner. Its noise terms (kT/C, and the thermal and 1/f noise of both OTAs) are
@@ -114,7 +115,8 @@ tools/ci_results.py. The column "from" tells how each figure was made:
 - extracted core: the whole modulator on transistors, with both samplers and integrator 1 (with
   OTA 1 and its capacitor array) as their extracted layouts and every other block as its schematic
   with estimated wire loads.
-- extracted block: the sampler or integrator 1 alone, extracted.
+- extracted block: a bench of a drawn block (the sampler, or integrator 1 with both samplers),
+  extracted, with any other block that it needs on its schematic.
 - block, model: offsets read on the extracted block and carried through the trim search by the
   model.
 - schematic: the block's schematic with estimated wire loads.
@@ -156,13 +158,13 @@ power at 1.2 V and 27 C (uW)                                   extracted core   
 =============================================================  ================  ===========  =========  =========  =========
 
 The offset, trim and test-mode rows read the drift of integrator 1 with both samplers (extracted) and
-the trim DAC and bias (schematics). The offset rows take each seed at seven conditions (27 C at 1.08, 1.2 and 1.32 V, 0 C and 85 C at 1.2 V, 0 C at 1.08 V and
-85 C at 1.32 V). The trim code is found at 27 C and 1.2 V by the trim search run on the model, which
+the trim DAC and bias (schematics). The offset rows take each seed at seven conditions (27 C at
+1.08, 1.2 and 1.32 V, 0 C and 85 C at 1.2 V, 0 C at 1.08 V and 85 C at 1.32 V). The trim code is found at 27 C and 1.2 V by the trim search run on the model, which
 carries the seed's measured offset, its trim levels and the input-referred share of its comparator
 offset, and that code is then held at the other six conditions.
 
-Output spectrum
-~~~~~~~~~~~~~~~
+Spectrum and SNDR of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: datasheet_spectrum.png
 

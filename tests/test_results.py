@@ -1,9 +1,13 @@
 import dataclasses
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from kumsid import model, results
 
+ROOT = Path(__file__).resolve().parents[1]
 MEASURED = dataclasses.replace(model.Parameters(), a1=0.3328, g=8.96e-4, gain1=1657.0, gain2=1375.0,
                                noise1=2.05e-4)
 
@@ -17,7 +21,9 @@ def log(folder, lines):
 
 def model_lines(parameters, sndr_db):
     lines = [f"{name} = {getattr(parameters, name):.6g}" for name in results.PARAMETERS]
-    return lines + ["ntf_zero_hz = 761.9", "sndr_66hz_db = 81.56", f"sndr_db = {sndr_db}"]
+    tones = [f"sndr_{round(bin_ * model.CLOCK / 2 ** 16)}hz_db = {sndr_db + 0.1 * index}"
+             for index, bin_ in enumerate(model.tone_bins())]
+    return lines + ["ntf_zero_hz = 761.9", *tones, f"sndr_db = {sndr_db}"]
 
 
 def make_run(root, model_tt=None):
@@ -179,3 +185,27 @@ def test_lowest_picks_the_lower_corner_in_either_order(first, second, worst):
 def test_lowest_without_runs_fails():
     with pytest.raises(ValueError):
         results.lowest(results.Record("test run", {}), "model", "sndr_db")
+
+
+# PLOTS
+
+def plots(record, out):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet_plots.py"), "--record", str(record),
+                           "--out", str(out)], capture_output=True, text=True, timeout=300)
+
+
+def test_plots_are_drawn_from_the_record_alone(tmp_path):
+    results.write(results.collect(make_run(tmp_path / "run")), tmp_path / "figures.csv", "test run")
+    done = plots(tmp_path / "figures.csv", tmp_path)
+    assert done.returncode == 0, done.stderr
+    for name in ("spectrum", "sndr_level", "density", "offsets"):
+        assert (tmp_path / f"datasheet_{name}.png").stat().st_size > 10000
+
+
+@pytest.mark.parametrize("text", [None, GOOD, GOOD.replace("80.22", "x")])
+def test_plots_fail_on_a_missing_or_short_record(tmp_path, text):
+    if text is not None:
+        (tmp_path / "figures.csv").write_text(text)
+    done = plots(tmp_path / "figures.csv", tmp_path)
+    assert done.returncode != 0
+    assert done.stderr.startswith("datasheet_plots:")
