@@ -1,6 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
+
+# One thread a process: numpy's BLAS threads spin against the simulations on a loaded machine
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 CORNER ?= tt
 
 .PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results plots
