@@ -71,3 +71,24 @@ def test_misses_of_a_run():
     assert mismatch.missed(row(decision_errors="1", model_gap_pct="2")) == "model_gap_pct, decision_errors"
     assert mismatch.missed(row(error_pct="")) == "error_pct"
     assert mismatch.missed(row(failure="it stopped")) == "run failed"
+
+
+def test_row_collected_from_a_run_folder(tmp_path):
+    folder = mismatch.folder_of(tmp_path, "tt", 6, 0.6)
+    folder.mkdir()
+    (folder / "header.spice").write_text("* tt seed 6\n")
+    (folder / "command.log").write_text("trim_code = 17\ndensity_fs = 0.59950\nerror_pct = 0.0833\n"
+                                        "model_gap_pct = 0.0200\ndecision_errors = 0\n")
+    row = mismatch.collect("tt", 6, 0.6, tmp_path)
+    assert row["failure"] == "" and row["error_pct"] == 0.0833 and row["trim_code"] == 17.0
+    assert row["decision_errors"] == 0.0 and mismatch.missed(row) == ""
+
+
+def test_row_of_a_failed_or_missing_run(tmp_path):
+    assert mismatch.collect("tt", 14, 0.0, tmp_path)["failure"] == "not run"
+    folder = mismatch.folder_of(tmp_path, "tt", 14, 0.0)
+    folder.mkdir()
+    assert mismatch.collect("tt", 14, 0.0, tmp_path)["failure"] == "did not finish"
+    (folder / "command.log").write_text("trim_code = 16\ndensity: modulator: ngspice ran past 45 minutes\n")
+    row = mismatch.collect("tt", 14, 0.0, tmp_path)
+    assert row["failure"] == "density: modulator: ngspice ran past 45 minutes" and mismatch.missed(row) == "run failed"
