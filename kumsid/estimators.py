@@ -102,6 +102,40 @@ def density_error_pct(estimate, ideal):
     return 100.0 * abs(estimate - ideal)
 
 
+# DECIMATION
+
+def sinc3_taps(factor):
+    """Taps of a third-order sinc filter of `factor` samples a stage, with a DC gain of one."""
+    if isinstance(factor, bool) or int(factor) != factor or factor < 2:
+        raise ValueError(f"factor: {factor!r} must be an integer of at least 2")
+    box = np.ones(int(factor))
+    return np.convolve(np.convolve(box, box), box) / float(factor) ** 3
+
+
+def sinc3_decimate(samples, factor=32, first=0):
+    """Outputs of a third-order sinc filter, every `factor` samples, once the filter is full.
+
+    The filter is full from the window whose oldest sample is `first`. Returns the outputs and, for
+    each, the index of its newest sample. A linear input comes out delayed by exactly
+    3 (factor - 1) / 2 samples from that index."""
+    taps = sinc3_taps(factor)
+    values = _record(samples, "samples")
+    if isinstance(first, bool) or int(first) != first or first < 0:
+        raise ValueError(f"first: {first!r} must be a non-negative integer")
+    first = int(first)
+    if values.size < first + taps.size:
+        raise ValueError(f"samples: record has {values.size} values, the filter needs {first + taps.size} "
+                         f"({first} skipped and {taps.size} taps)")
+    filtered = np.convolve(values[first:], taps, mode="valid")[::int(factor)]
+    newest = first + taps.size - 1 + int(factor) * np.arange(filtered.size)
+    return filtered, newest
+
+
+def sinc3_delay(factor=32):
+    """Group delay of the filter of sinc3_decimate, in input samples."""
+    return (sinc3_taps(factor).size - 1) / 2
+
+
 # SPECTRA
 
 def sndr_db(bits_or_samples, fs, band, signal_hz=None):

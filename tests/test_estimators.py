@@ -9,6 +9,9 @@ from kumsid.estimators import (
     density_error_pct,
     offset_from_drift,
     read_columns,
+    sinc3_decimate,
+    sinc3_delay,
+    sinc3_taps,
     sfdr_db,
     sndr_db,
     triangular_density,
@@ -109,6 +112,69 @@ def test_density_refuses_bad_bits(bits):
 def test_density_error_refuses_bad_values(estimate, ideal):
     with pytest.raises(ValueError):
         density_error_pct(estimate, ideal)
+
+
+# SINC3 DECIMATION
+
+def test_sinc3_taps_are_three_rectangles():
+    taps = sinc3_taps(4)
+    assert taps.size == 10
+    assert taps.sum() == pytest.approx(1.0)
+    assert np.allclose(taps * 64, [1, 3, 6, 10, 12, 12, 10, 6, 3, 1])
+    assert sinc3_delay(32) == 46.5
+
+
+@pytest.mark.parametrize("pattern, level", [([1, 1, 1, -1], 0.5), ([1, -1, -1, -1], -0.5), ([1, -1], 0.0),
+                                            ([1, 1, 1, 1, 1, 1, 1, -1], 0.75)])
+def test_sinc3_gives_a_constant_density_exactly(pattern, level):
+    bits = np.tile(pattern, 64)
+    outputs, newest = sinc3_decimate(bits, 32)
+    assert outputs.size == (bits.size - 94) // 32 + 1
+    assert np.all(outputs == level)
+    assert newest[0] == 93 and np.all(np.diff(newest) == 32)
+
+
+def test_sinc3_delays_a_ramp_by_its_group_delay():
+    index = np.arange(400)
+    ramp = 1e-3 * index - 0.2
+    outputs, newest = sinc3_decimate(ramp, 32, first=7)
+    assert np.allclose(outputs, 1e-3 * (newest - 46.5) - 0.2, rtol=0, atol=1e-12)
+    # one sample of delay either way, or twice the gain, lies far outside the tolerance
+    assert not np.allclose(outputs, 1e-3 * (newest - 45.5) - 0.2, rtol=0, atol=1e-4)
+    assert not np.allclose(2 * outputs, 1e-3 * (newest - 46.5) - 0.2, rtol=0, atol=1e-4)
+
+
+def test_sinc3_skips_the_start():
+    bits = np.concatenate([np.ones(40), -np.ones(200)])
+    outputs, newest = sinc3_decimate(bits, 32, first=40)
+    assert newest[0] == 133
+    assert np.all(outputs == -1.0)
+    assert sinc3_decimate(bits, 32)[0][0] > -1.0
+
+
+def test_sinc3_of_a_slow_tone_follows_the_tone():
+    index = np.arange(2048)
+    wave = 0.5 * np.sin(2 * np.pi * index / 2048)
+    outputs, newest = sinc3_decimate(wave, 8)
+    delayed = 0.5 * np.sin(2 * np.pi * (newest - sinc3_delay(8)) / 2048)
+    assert np.max(np.abs(outputs - delayed)) < 1e-4
+
+
+@pytest.mark.parametrize("samples, factor, first", [
+    (None, 32, 0),
+    (np.array([]), 32, 0),
+    (np.ones(93), 32, 0),
+    (np.ones(100), 32, 7),
+    (np.array([1.0, np.nan] * 100), 32, 0),
+    (np.array(["1", "0", "x"] * 100), 32, 0),
+    (np.ones((2, 200)), 32, 0),
+    (np.ones(200), 1, 0),
+    (np.ones(200), 2.5, 0),
+    (np.ones(200), 32, -1),
+])
+def test_sinc3_refuses_bad_records_and_settings(samples, factor, first):
+    with pytest.raises(ValueError):
+        sinc3_decimate(samples, factor, first)
 
 
 # SNDR
