@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim tone
 
 setup: build/.setup
 
@@ -54,6 +54,10 @@ flow:
 # Whole modulator in test mode with the trim logic in Icarus through d_cosim
 cosim: setup layout
 	signoff sim signoff/kumsid.toml cosim --corner tt
+
+# A -3 dBFS tone at 1 kHz through the whole modulator at ss_cold, against the model; results in doc/tone.rst
+tone: setup layout
+	signoff sim signoff/kumsid.toml tone --corner ss_cold --samples 0
 
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout

@@ -89,7 +89,7 @@ def run(deck_text, folder, name, minutes=30, fallback=()):
 
 
 def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, minutes=45, segment=SEGMENT,
-              tries=None, events=(), lead_in=LEAD_IN, pacers=(), check=None):
+              tries=None, events=(), lead_in=LEAD_IN, pacers=(), check=None, absolute=False):
     """A long transient of the whole circuit, run in segments of `segment` clock cycles.
 
     With the OSDI models a 'timestep too small' stop leaves NaN in the solution, and every smaller step
@@ -97,7 +97,9 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
     ends by writing every node voltage (wrnodev); the next one holds every node there with .ic, finds
     its operating point and goes on with the clock in the same phase. A segment that stops is run
     again from its start with the next options. make_circuit(options, clock_delay, restart) writes
-    the deck without its control part; a restart has DC sources.
+    the deck without its control part; a restart has DC sources. With `absolute`, make_circuit takes
+    a fourth argument, the absolute time at which the deck's time starts, for a source that must go
+    on across segments (a tone).
 
     `events` names the phase lines whose mid-supply crossings mark the clock events. The first
     segment, `lead_in` cycles after `settled`, runs at the tight options and measures them; every
@@ -124,12 +126,13 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
             attempt += 1
             label = f"{name}_{number}_{attempt}{rerun}" if number or attempt or rerun else name
             options = choices[attempt % len(choices)]
+            started = (begin,) if absolute else ()
             if held is None:
-                circuit = make_circuit(options, first_edge, False) + pacer_source(pacers)
+                circuit = make_circuit(options, first_edge, False, *started) + pacer_source(pacers)
                 edge = first_edge
             else:
                 edge = first_edge + np.ceil((begin - first_edge) / PERIOD) * PERIOD
-                circuit = make_circuit(options, edge - begin, True) + pacer_source(pacers)
+                circuit = make_circuit(options, edge - begin, True, *started) + pacer_source(pacers)
                 if offsets is not None:
                     circuit += breakpoint_source(offsets, edge - begin, end - begin)
                 circuit += "\n".join(held) + "\n"

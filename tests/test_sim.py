@@ -365,3 +365,19 @@ def test_settled_swing_refuses_a_short_or_garbled_record():
     garbled[len(time) // 3:] = np.nan
     with pytest.raises(sim.SimulationError, match="not finite"):
         sim.settled_swing(time, flat, garbled, flat, flat, FIRST_EDGE, 2)
+
+
+def test_absolute_start_reaches_every_segment(tmp_path, monkeypatch):
+    fake = FakeSpice(stopping=())
+    monkeypatch.setattr(sim, "_run_once", fake)
+    starts = []
+
+    def timed(options, delay, restart, start):
+        starts.append(start)
+        return restartable(options, delay, restart)
+
+    stop = FIRST_EDGE + 20 * sim.PERIOD
+    sim.transient(timed, tmp_path, "run", stop, ["v(a)"], FIRST_EDGE, settled=2e-6, absolute=True)
+    assert starts[0] == 0.0
+    assert starts[1] == pytest.approx(begin_of(0.1 * sim.PERIOD), rel=1e-12)
+    assert starts[2] == pytest.approx(starts[1] + sim.SEGMENT * sim.PERIOD, rel=1e-9)
