@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results plots
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results plots tone
 
 setup: build/.setup
 
@@ -64,6 +64,10 @@ cosim: setup layout
 JOBS ?= 8
 mismatch: setup layout
 	$(PYTHON) tools/mismatch.py --jobs $(JOBS)
+
+# A -3 dBFS tone at 1 kHz through the whole modulator at ss_cold, against the model; results in doc/tone.rst
+tone: setup layout
+	signoff sim signoff/kumsid.toml tone --corner ss_cold --samples 0
 
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout
