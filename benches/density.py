@@ -92,6 +92,8 @@ def main():
     print(f"decision_errors = {errors}")
     print(f"decisions = {decisions}")
     print(f"smallest_input_mv = {smallest * 1e3:.3f}")
+    contradicted = sim.largest_contradicted_input(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd)
+    print(f"contradicted_input_mv = {contradicted * 1e3:.3f}")
 
     # INTEGRATOR SWING
     after = time >= start + START * sim.PERIOD

@@ -314,6 +314,21 @@ def decision_errors(time, bit, difference, clock, first_edge, vdd, read_phase=0.
     summer outputs, CP - CN) is read there. BIT is read `read_phase` of a period after the next rising
     clock edge, as the density count reads it, so a latch that flips anywhere between the decision and
     that instant is counted. Returns the count, the number of decisions and the smallest input."""
+    inputs, wrong = decisions(time, bit, difference, clock, first_edge, vdd, read_phase)
+    return int(np.sum(wrong)), len(inputs), float(np.min(np.abs(inputs)))
+
+
+def largest_contradicted_input(time, bit, difference, clock, first_edge, vdd, read_phase=0.25):
+    """The largest comparator input, in magnitude, of a decision that BIT disagrees with, or 0.
+
+    With mismatch the comparator's own offset turns inputs smaller than it the other way, so this
+    tells such decisions from a latch that failed."""
+    inputs, wrong = decisions(time, bit, difference, clock, first_edge, vdd, read_phase)
+    return float(np.max(np.abs(inputs[wrong]), initial=0.0))
+
+
+def decisions(time, bit, difference, clock, first_edge, vdd, read_phase=0.25):
+    """The comparator input of every decision, and whether BIT disagrees with its sign."""
     arrays = [np.asarray(trace, dtype=float) for trace in (time, bit, difference, clock)]
     if len({len(trace) for trace in arrays}) != 1 or len(arrays[0]) < 2:
         raise SimulationError("the decision traces are missing or of different lengths")
@@ -334,8 +349,7 @@ def decision_errors(time, bit, difference, clock, first_edge, vdd, read_phase=0.
     levels = np.interp(reads, time, bit)
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise SimulationError("BIT is between logic levels at a reading instant")
-    wrong = (levels > vdd / 2) != (inputs > 0)
-    return int(np.sum(wrong)), len(inputs), float(np.min(np.abs(inputs)))
+    return inputs, (levels > vdd / 2) != (inputs > 0)
 
 
 def settled_swing(time, x1p, x1n, x2p, x2n, first_edge, cycles, start=0, before=5e-9):

@@ -316,6 +316,14 @@ def test_a_latch_that_flips_after_the_decision_is_counted():
     assert errors == 1
 
 
+def test_largest_contradicted_input():
+    assert sim.largest_contradicted_input(*decisions(INPUTS), FIRST_EDGE, VDD) == 0.0
+    assert sim.largest_contradicted_input(*decisions(INPUTS, flip=4), FIRST_EDGE, VDD) == pytest.approx(0.05)
+    assert sim.largest_contradicted_input(*decisions(INPUTS, swap=True), FIRST_EDGE, VDD) == pytest.approx(0.08)
+    reversed_inputs = INPUTS[::-1]
+    assert sim.largest_contradicted_input(*decisions(reversed_inputs, swap=True), FIRST_EDGE, VDD) == pytest.approx(0.08)
+
+
 def test_a_missing_comparator_clock_fails():
     with pytest.raises(sim.SimulationError, match="exactly once"):
         sim.decision_errors(*decisions(INPUTS, drop=3), FIRST_EDGE, VDD)

@@ -22,7 +22,7 @@ INPUTS = [-0.6, 0.0, 0.6]
 SEEDS = [6, 14]
 
 COLUMNS = ["corner", "seed", "vin_fs", "trim_code", "untrimmed_mv", "error_pct", "model_gap_pct", "decision_errors",
-           "settled_max_v", "settled_min_v", "x1_cm_min_v", "x1_cm_max_v", "x2_cm_min_v", "x2_cm_max_v", "minutes", "failure"]
+           "contradicted_input_mv", "settled_max_v", "settled_min_v", "x1_cm_min_v", "x1_cm_max_v", "x2_cm_min_v", "x2_cm_max_v", "minutes", "failure"]
 LIMITS = {"error_pct": 1.0, "model_gap_pct": 1.0, "decision_errors": 0}
 
 
@@ -81,6 +81,7 @@ def table(rows, commit, started, wall):
              ".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - seed", "     - input (FS)", "     - trim code", "     - untrimmed (mV)",
              "     - density error (% FS)", "     - model gap (% FS)", "     - decisions lost",
+             "     - largest input lost (mV)",
              "     - summer output, settled (V)", "     - x1 common mode (V)", "     - x2 common mode (V)",
              "     - minutes", "     - misses"]
     for row in rows:
@@ -90,6 +91,7 @@ def table(rows, commit, started, wall):
         lines += [f"   * - {row['corner']}", f"     - {row['seed']}", f"     - {row['vin_fs']:+.1f}",
                   f"     - {cell('trim_code', '{:.0f}')}", f"     - {cell('untrimmed_mv')}",
                   f"     - {cell('error_pct')}", f"     - {cell('model_gap_pct')}", f"     - {cell('decision_errors', '{:.0f}')}",
+                  f"     - {cell('contradicted_input_mv', '{:.3f}')}",
                   f"     - {cell('settled_min_v', '{:.3f}')} to {cell('settled_max_v', '{:.3f}')}",
                   f"     - {cell('x1_cm_min_v', '{:.3f}')} to {cell('x1_cm_max_v', '{:.3f}')}",
                   f"     - {cell('x2_cm_min_v', '{:.3f}')} to {cell('x2_cm_max_v', '{:.3f}')}",
