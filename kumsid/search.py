@@ -19,16 +19,50 @@ HALF_STEP = round(trim.DESIGN_STEP / 2 / (2 * model.FULL_SCALE) * WEIGHTS.sum())
 
 SEARCH_CYCLES = START_DISCARD + BITS * (TRIAL_DISCARD + COUNT_CYCLES)
 
+# The RTL's registers hold these at most
+DISCARD_LIMIT = 127
+PEAK_LIMIT = PEAK
+
+
+def checked_counts(start_discard=START_DISCARD, trial_discard=TRIAL_DISCARD, peak=PEAK):
+    """The parameters of rtl/kumsid_trim.sv as integers, or ValueError where its registers cannot hold them."""
+    values = {"start_discard": start_discard, "trial_discard": trial_discard, "peak": peak}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name}: {value!r} is not an integer")
+    start_discard, trial_discard, peak = (int(value) for value in values.values())
+    if start_discard < 0 or trial_discard < 1 or start_discard + trial_discard > DISCARD_LIMIT:
+        raise ValueError(f"start_discard {start_discard} and trial_discard {trial_discard}: need trial_discard >= 1 "
+                         f"and a sum of at most {DISCARD_LIMIT}")
+    if not 2 <= peak <= PEAK_LIMIT:
+        raise ValueError(f"peak: {peak} lies outside 2..{PEAK_LIMIT}")
+    return start_discard, trial_discard, peak
+
+
+def threshold(peak=PEAK, half_step=HALF_STEP):
+    """Decision threshold of a count: half the peak * peak weight sum plus half_step (counts of 2^20),
+    scaled to the weight sum and rounded, as the RTL derives it."""
+    total = peak * peak
+    return total // 2 + (total * half_step + 2 ** 19) // 2 ** 20
+
+
+def search_cycles(start_discard=START_DISCARD, trial_discard=TRIAL_DISCARD, peak=PEAK):
+    """Cycles from the first edge with TEST high to the edge on which DONE rises."""
+    start_discard, trial_discard, peak = checked_counts(start_discard, trial_discard, peak)
+    return start_discard + BITS * (trial_discard + 2 * peak)
+
 
 class Logic:
     """The trim search of rtl/kumsid_trim.sv, register for register, one rising CLK edge a step.
 
     Cycle n runs from edge n to edge n + 1, and its BIT is taken on edge n + 1. The edge that takes
     the last weighted bit of a count also loads the next trial code, so that code drives the DAC
-    from the next cycle on. The first trial discards 64 + 16 cycles, each later one 16."""
+    from the next cycle on. The first trial discards start_discard + trial_discard cycles (64 + 16
+    by default), each later one trial_discard, and a count takes 2 * peak cycles."""
 
-    def __init__(self, half_step=HALF_STEP):
-        self.threshold = MIDDLE + half_step
+    def __init__(self, half_step=HALF_STEP, start_discard=START_DISCARD, trial_discard=TRIAL_DISCARD, peak=PEAK):
+        self.start_discard, self.trial_discard, self.peak = checked_counts(start_discard, trial_discard, peak)
+        self.threshold = threshold(self.peak, half_step)
         self.start()
 
     def idle(self):
@@ -38,7 +72,7 @@ class Logic:
 
     def start(self):
         self.state = "settle"
-        self.discard = START_DISCARD + TRIAL_DISCARD
+        self.discard = self.start_discard + self.trial_discard
         self.position = BITS - 1
         self.code = FIRST_CODE
         self.done = False
@@ -46,9 +80,9 @@ class Logic:
     def steady(self):
         """Cycles from now for which the code and DONE hold, the current one included."""
         if self.state == "settle":
-            return self.discard + COUNT_CYCLES
+            return self.discard + 2 * self.peak
         if self.state == "count":
-            return COUNT_CYCLES - self.taken
+            return 2 * self.peak - self.taken
         if self.state == "finished":
             return None
         return 1
@@ -74,7 +108,7 @@ class Logic:
         last = self.falling and self.weight == 1
         self.total = count
         self.taken += 1
-        if self.weight == PEAK:
+        if self.weight == self.peak:
             self.falling = True
         self.weight += -1 if self.falling else 1
         if not last:
@@ -90,7 +124,7 @@ class Logic:
         else:
             self.position -= 1
             self.state = "settle"
-            self.discard = TRIAL_DISCARD
+            self.discard = self.trial_discard
         return count
 
 
@@ -121,13 +155,15 @@ def _checked_bits(bits, length):
     return array.astype(np.uint8)
 
 
-def search(loop, cycles=None, resets=(), half_step=HALF_STEP, chunks=True):
+def search(loop, cycles=None, resets=(), half_step=HALF_STEP, chunks=True, start_discard=START_DISCARD,
+           trial_discard=TRIAL_DISCARD, peak=PEAK):
     """Run the trim search on a loop with zero input, as in test mode.
 
     loop.run(u, code) must return one 0/1 decision a cycle and keep its state between calls. Each
     cycle listed in resets is held idle (CODE = 16, DONE = 0, its bit unused), as by RST_N or TEST
     low, and the search starts again on the next cycle. With cycles left out the run stops where
-    DONE rises after the last reset. chunks=False calls the loop once a cycle.
+    DONE rises after the last reset. chunks=False calls the loop once a cycle. start_discard,
+    trial_discard and peak are the RTL's parameters.
     """
     held = sorted({int(cycle) for cycle in resets})
     if any(cycle < 0 for cycle in held):
@@ -139,7 +175,7 @@ def search(loop, cycles=None, resets=(), half_step=HALF_STEP, chunks=True):
     if not callable(getattr(loop, "run", None)):
         raise ValueError("loop: needs a run(u, code) method")
 
-    logic = Logic(half_step)
+    logic = Logic(half_step, start_discard, trial_discard, peak)
     pending = list(held)
     bits, codes, dones, counts, changes = [], [], [], [], []
     cycle = 0

@@ -1,5 +1,9 @@
 // Offset trim search of the Kumsid modulator, run while TEST is high.
-module kumsid_trim (
+module kumsid_trim #(
+    parameter int unsigned START_DISCARD = 64,      // cycles discarded ahead of the first trial
+    parameter int unsigned TRIAL_DISCARD = 16,      // cycles discarded after each trial code is set
+    parameter int unsigned PEAK          = 1024     // largest weight, half the count length
+) (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       TEST,
@@ -11,14 +15,15 @@ module kumsid_trim (
 );
 
     // SEARCH CONSTANTS
-    localparam logic [6:0]  START_DISCARD = 7'd64;
-    localparam logic [6:0]  TRIAL_DISCARD = 7'd16;
-    localparam logic [10:0] PEAK          = 11'd1024;
-    localparam logic [4:0]  FIRST_CODE    = 5'b10000;
+    localparam logic [4:0] FIRST_CODE = 5'b10000;
 
-    // Half of the 2^20 weight sum plus half a trim step (0.3935 mV of 1.2 V is 344 counts), so the
-    // search ends on the code nearest zero residual instead of truncating.
-    localparam logic [20:0] THRESHOLD = 21'd524288 + 21'd344;
+    // Half of the PEAK * PEAK weight sum plus half a trim step (0.3935 mV of 1.2 V, 344 counts of
+    // 2^20, rounded), so the search ends on the code nearest zero residual instead of truncating.
+    localparam logic [20:0] THRESHOLD = 21'(PEAK * PEAK / 2 + (PEAK * PEAK * 344 + 524288) / 1048576);
+
+    // The registers are sized for the defaults, so larger values would wrap.
+    if (PEAK < 2 || PEAK > 1024 || START_DISCARD + TRIAL_DISCARD > 127 || TRIAL_DISCARD < 1)
+        $error("kumsid_trim: START_DISCARD, TRIAL_DISCARD or PEAK out of range");
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT, FINISHED} state_t;
 
@@ -37,7 +42,8 @@ module kumsid_trim (
     // CYCLE ACCOUNTING
     // Cycle n runs from rising edge n to n + 1 and its BIT is taken on edge n + 1, edge 0 being the
     // one that leaves IDLE. The edge that takes the last weighted bit also loads the next trial code,
-    // which drives DAC from the next cycle on. DONE rises on edge 64 + 5 * (16 + 2048) = 10384.
+    // which drives DAC from the next cycle on. DONE rises on edge
+    // START_DISCARD + 5 * (TRIAL_DISCARD + 2 * PEAK), 64 + 5 * (16 + 2048) = 10384 by default.
 
     // WEIGHTED COUNT AND DECISION
     always_comb begin
@@ -66,7 +72,7 @@ module kumsid_trim (
             case (state)
                 IDLE: begin
                     state    <= SETTLE;
-                    discard  <= START_DISCARD + TRIAL_DISCARD;
+                    discard  <= 7'(START_DISCARD + TRIAL_DISCARD);
                     position <= 3'd4;
                 end
 
@@ -82,9 +88,9 @@ module kumsid_trim (
 
                 COUNT: begin
                     total <= count;
-                    if (weight == PEAK)
+                    if (weight == 11'(PEAK))
                         falling <= 1'b1;
-                    weight <= (falling || weight == PEAK) ? weight - 11'd1 : weight + 11'd1;
+                    weight <= (falling || weight == 11'(PEAK)) ? weight - 11'd1 : weight + 11'd1;
 
                     if (last) begin
                         CODE <= settled | (select >> 1);
@@ -93,7 +99,7 @@ module kumsid_trim (
                             DONE  <= 1'b1;
                         end else begin
                             state    <= SETTLE;
-                            discard  <= TRIAL_DISCARD;
+                            discard  <= 7'(TRIAL_DISCARD);
                             position <= position - 3'd1;
                         end
                     end

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +44,41 @@ def test_half_step_and_length():
     assert search.MIDDLE == 2 ** 19
     assert search.SEARCH_CYCLES == 10384
     assert search.SEARCH_CYCLES / model.CLOCK == pytest.approx(40.56e-3, abs=0.01e-3)
+
+
+# PARAMETERS
+
+SHORT = {"start_discard": 32, "trial_discard": 16, "peak": 64}
+
+
+@pytest.mark.parametrize("peak, threshold", [(64, 2049), (1024, 524632)])
+def test_threshold_follows_the_peak(peak, threshold):
+    assert search.threshold(peak) == threshold
+    assert search.Logic(peak=peak).threshold == threshold
+    assert search.threshold(peak, half_step=0) == peak * peak // 2
+
+
+def test_default_parameters_keep_the_search_length():
+    assert search.search_cycles() == search.SEARCH_CYCLES
+    assert search.search_cycles(**SHORT) == 32 + 5 * (16 + 128)
+
+
+@pytest.mark.parametrize("offset, code", [(-2.755e-3, 19), (0.388e-3, 15)])
+def test_short_search_on_the_model_settles(offset, code):
+    result = model_search(offset, **SHORT)
+    assert result.code == code and result.done
+    assert result.bits.size == search.search_cycles(**SHORT)
+    assert [cycle for cycle, _ in result.changes] == [0, 176, 320, 464, 608]
+
+
+@pytest.mark.parametrize("options", [{"peak": 1}, {"peak": 2048}, {"peak": 64.5}, {"peak": "64"}, {"peak": True},
+                                     {"trial_discard": 0}, {"start_discard": -1},
+                                     {"start_discard": 120, "trial_discard": 16}])
+def test_garbled_parameters_fail(options):
+    with pytest.raises(ValueError):
+        search.Logic(**options)
+    with pytest.raises(ValueError):
+        model_search(0.0, **options)
 
 
 # SEARCH ON THE MODEL
@@ -236,3 +272,36 @@ def test_cases_that_break_off_differ_or_are_missing_count_as_failures(bench, tmp
     output = bench.run(["vvp", "-n", "tb.vvp", "+cases=cases.txt"], tmp_path, "tb.log")
     assert bench.figure(output, "cases", "tb.log") == 2
     assert bench.figure(output, "failures", "tb.log") == 4
+
+
+# RTL PARAMETERS
+
+def elaborate(folder, parameters):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the SystemVerilog bench")
+    overrides = ", ".join(f".{name}({value})" for name, value in parameters.items())
+    top = Path(folder) / "top.sv"
+    top.write_text("module top;\n"
+                   "    logic [4:0] code, dac;\n"
+                   "    logic done;\n"
+                   f"    kumsid_trim #({overrides}) dut (.CLK(1'b0), .RST_N(1'b0), .TEST(1'b0), .BIT(1'b0),\n"
+                   "        .TRIM(5'd0), .CODE(code), .DONE(done), .DAC(dac));\n"
+                   '    initial $display("threshold = %0d", dut.THRESHOLD);\n'
+                   "endmodule\n")
+    program = Path(folder) / "top.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "top", "-o", str(program), str(top),
+                               str(ROOT / "rtl" / "kumsid_trim.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        return None
+    return subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("peak", [64, 1024])
+def test_rtl_threshold_matches_the_model(peak, tmp_path):
+    assert f"threshold = {search.threshold(peak)}" in elaborate(tmp_path, {"PEAK": peak})
+
+
+@pytest.mark.parametrize("parameters", [{"PEAK": 2048}, {"PEAK": 1}, {"TRIAL_DISCARD": 0},
+                                        {"START_DISCARD": 120, "TRIAL_DISCARD": 16}])
+def test_rtl_refuses_parameters_its_registers_cannot_hold(parameters, tmp_path):
+    assert elaborate(tmp_path, parameters) is None
