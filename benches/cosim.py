@@ -17,11 +17,16 @@ TOP = "kumsid_trim_cosim"
 RAMP, FIRST_EDGE = 2e-6, 2.5e-6
 VIN_FS = 0.5               # driven input, which test mode must ignore
 RESET_CYCLES = 4
-COUNTED = 40
+TAIL = 4                   # cycles run after DONE rises
 TESTER_TRIM = 15           # the logic's TRIM inputs, every bit unlike FIRST_CODE
 RELEASE_PHASE = 0.75       # RST_N rises this far into a cycle, with CLK low
 EDGE_GUARD = 5e-9
 TIMEOUT = 300
+RUN_MINUTES = 80
+
+# The whole modulator takes about 3.5 s of run time a cycle, so the logic runs with short counts
+# (752 cycles to DONE against 10384). The product keeps the defaults.
+COUNTS = {"start_discard": 32, "trial_discard": 16, "peak": 64}
 
 # ngspice goes on, and exits with 0, when d_cosim cannot load Icarus or the compiled logic
 LOGIC_ERROR = re.compile(r"^.*(cannot open shared library|message: .*(failed to|cannot open)|unable to open input file|"
@@ -29,6 +34,7 @@ LOGIC_ERROR = re.compile(r"^.*(cannot open shared library|message: .*(failed to|
 
 # A wrapper of the same ports brings the weighted count out of the logic. The timescale must come
 # before the RTL, because ivlng scales Icarus ticks by the time unit and the RTL sets none (1 s).
+OVERRIDES = ", ".join(f".{name.upper()}({value})" for name, value in COUNTS.items())
 WRAPPER = f"""`timescale 1ns/1ns
 module {TOP} (
     input  logic        CLK,
@@ -41,7 +47,7 @@ module {TOP} (
     output logic [4:0]  DAC,
     output logic [20:0] TOTAL
 );
-    kumsid_trim search (.CLK, .RST_N, .TEST, .BIT, .TRIM, .CODE, .DONE, .DAC);
+    kumsid_trim #({OVERRIDES}) search (.CLK, .RST_N, .TEST, .BIT, .TRIM, .CODE, .DONE, .DAC);
     assign TOTAL = search.total;
 endmodule
 """
@@ -188,12 +194,13 @@ def rising(events, name):
     return np.array([t for k, t in enumerate(times) if values[k] == "1" and k and values[k - 1] != "1"])
 
 
-def compare(events, pin_code, stop, guard=EDGE_GUARD):
+def compare(events, pin_code, stop, guard=EDGE_GUARD, counts=None):
     """Replays the logic's own CLK, RST_N and BIT through search.Logic and compares every cycle.
 
     A cycle runs from one rising CLK edge to the next and is read in its middle: the code at the TRIM
     pins (pin_code(instant)), CODE and DONE, and in counted cycles the weighted count TOTAL. Edge 0
-    is the first with RST_N high; until then the logic holds its reset code."""
+    is the first with RST_N high; until then the logic holds its reset code. The replay runs with
+    counts (the bench's COUNTS unless given), and the last cycle gives the settled code."""
     edges = rising(events, "dclk")
     edges = edges[edges + (np.diff(edges).mean() if len(edges) > 1 else 0) / 2 <= stop]
     if len(edges) < 3:
@@ -216,9 +223,10 @@ def compare(events, pin_code, stop, guard=EDGE_GUARD):
     if any(level(events, "dtest", edge, before=True) != "1" for edge in edges):
         raise BenchError("TEST is not high at every rising CLK edge")
 
-    logic = search.Logic()
+    logic = search.Logic(**(COUNTS if counts is None else counts))
     logic.idle()
     figures = {"cycles": 0, "code_mismatches": 0, "output_mismatches": 0, "count_mismatches": 0}
+    done_edge = None
     for k, (edge, middle) in enumerate(zip(edges, middles)):
         if k == start:
             logic.start()
@@ -228,14 +236,26 @@ def compare(events, pin_code, stop, guard=EDGE_GUARD):
                 raise BenchError(f"BIT is unknown at edge {k - start}")
             logic.edge(int(bit))
         figures["cycles"] += 1
-        figures["code_mismatches"] += pin_code(middle) != logic.code
+        pins = pin_code(middle)
+        figures["code_mismatches"] += pins != logic.code
         code, done = word(events, CODE, middle), level(events, "ddone", middle)
+        if done == "1" and done_edge is None and k >= start:
+            done_edge = k - start
         figures["output_mismatches"] += code != logic.code or done != str(int(logic.done))
         if logic.state == "count":
             figures["count_mismatches"] += word(events, TOTAL, middle) != logic.total
     figures["counted_cycles"] = logic.taken if logic.state == "count" else 0
     figures["final_count"] = logic.total if logic.state == "count" else 0
     figures["reset_cycles"] = start
+
+    # SETTLED CODE
+    # The logic's own DONE edge and last code, -1 where DONE never rose or CODE is unknown
+    figures["done_edge"] = -1 if done_edge is None else done_edge
+    figures["expected_done_edge"] = -1 if not logic.done else search.search_cycles(logic.start_discard,
+                                                                                    logic.trial_discard, logic.peak)
+    figures["pin_code"] = pins
+    figures["logic_code"] = -1 if code is None else code
+    figures["replay_code"] = logic.code
     return figures
 
 
@@ -283,12 +303,12 @@ def main():
     offsets = sim.clock_events(time, lines, FIRST_EDGE)
 
     # SEARCH
-    cycles = RESET_CYCLES + search.START_DISCARD + search.TRIAL_DISCARD + COUNTED
+    cycles = RESET_CYCLES + search.search_cycles(**COUNTS) + TAIL
     stop = FIRST_EDGE + (cycles + RELEASE_PHASE) * sim.PERIOD
     vectors = ["v(bit)", "v(xdut.cp)", "v(xdut.cn)", "v(xdut.p1ab)", *PINS]
     deck = circuit(header, netlist, program, vdd, sim.OPTIONS[0], stop, offsets)
     deck += control(stop, vectors, "cosim.txt", "cosim.vcd")
-    time, (bit, cp, cn, p1ab, *pins), seconds = run(deck, folder, "cosim", vectors, minutes=40,
+    time, (bit, cp, cn, p1ab, *pins), seconds = run(deck, folder, "cosim", vectors, minutes=RUN_MINUTES,
                                                      fallback=sim.OPTIONS[1:])
     events = read_vcd(folder / "cosim.vcd")
     figures = compare(events, pin_reader(time, pins, vdd), stop)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = sim.PERIOD
 FIRST_EDGE = 2.5e-6
 RELEASE = 4
-SETTLE = 80
+SETTLE = 48            # the bench's start and trial discards
 VDD = 1.2
 
 
