@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim testmode
 
 setup: build/.setup
 
@@ -54,6 +54,12 @@ flow:
 # Whole modulator in test mode with the trim logic in Icarus through d_cosim
 cosim: setup layout
 	signoff sim signoff/kumsid.toml cosim --corner tt
+
+# Trim search on transistors against the model for two mismatch seeds at tt, about 50 minutes
+# with 3 ngspice runs at once; results go into doc/testmode_cosim.rst
+SEEDED_SOURCE ?= build/seeded/source
+testmode: setup layout
+	$(PYTHON) tools/testmode_seeds.py --corner tt --seeds 6 8 --out build/testmode --source $(SEEDED_SOURCE)
 
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout
