@@ -226,7 +226,7 @@ def compare(events, pin_code, stop, guard=EDGE_GUARD, counts=None):
     logic = search.Logic(**(COUNTS if counts is None else counts))
     logic.idle()
     figures = {"cycles": 0, "code_mismatches": 0, "output_mismatches": 0, "count_mismatches": 0}
-    done_edge = None
+    done_edge, decisions = None, []
     for k, (edge, middle) in enumerate(zip(edges, middles)):
         if k == start:
             logic.start()
@@ -234,7 +234,9 @@ def compare(events, pin_code, stop, guard=EDGE_GUARD, counts=None):
             bit = level(events, "dbit", edge, before=True)
             if bit not in "01":
                 raise BenchError(f"BIT is unknown at edge {k - start}")
-            logic.edge(int(bit))
+            count = logic.edge(int(bit))
+            if count is not None:
+                decisions.append(count)
         figures["cycles"] += 1
         pins = pin_code(middle)
         figures["code_mismatches"] += pins != logic.code
@@ -256,6 +258,8 @@ def compare(events, pin_code, stop, guard=EDGE_GUARD, counts=None):
     figures["pin_code"] = pins
     figures["logic_code"] = -1 if code is None else code
     figures["replay_code"] = logic.code
+    for trial, count in enumerate(decisions, 1):
+        figures[f"trial{trial}_count"] = count
     return figures
 
 

@@ -59,6 +59,17 @@ def run_all(options):
     return results
 
 
+def trial_counts(folder, figures):
+    """The five decision counts of a cosim run, replayed from its events where the bench did not print them."""
+    printed = [figures.get(f"trial{trial}_count") for trial in range(1, search.BITS + 1)]
+    if None not in printed:
+        return [int(count) for count in printed]
+    cycles = cosim.RESET_CYCLES + search.search_cycles(**cosim.COUNTS) + cosim.TAIL
+    stop = cosim.FIRST_EDGE + (cycles + cosim.RELEASE_PHASE) * cosim.sim.PERIOD
+    replayed = cosim.compare(cosim.read_vcd(Path(folder) / "cosim.vcd"), lambda instant: -1, stop)
+    return [replayed.get(f"trial{trial}_count") for trial in range(1, search.BITS + 1)]
+
+
 # PREDICTION
 
 def loop_parameters(trim):
@@ -81,7 +92,8 @@ def boundary(parameters, code):
 
 def judge(trim, bench):
     parameters = loop_parameters(trim)
-    predicted = search.search(model.Loop(parameters, seed=1), **cosim.COUNTS).code
+    prediction = search.search(model.Loop(parameters, seed=1), **cosim.COUNTS)
+    predicted = prediction.code
     residual, neighbour, distance = boundary(parameters, predicted)
     code = int(bench["pin_code"])
     clean = all(bench[name] == 0 for name in ("code_mismatches", "output_mismatches", "count_mismatches",
@@ -91,7 +103,8 @@ def judge(trim, bench):
     near = distance is not None and abs(distance) <= 0.25
     agrees = code == predicted or (near and code == neighbour)
     return {"predicted": predicted, "residual_mv": residual * 1e3, "neighbour": neighbour, "distance": distance,
-            "share_mv": parameters.comparator_share() * 1e3, "code": code, "clean": clean, "agrees": agrees}
+            "share_mv": parameters.comparator_share() * 1e3, "code": code, "clean": clean, "agrees": agrees,
+            "counts": prediction.counts}
 
 
 # REPORT
@@ -124,6 +137,12 @@ def report(options, results):
             failed = True
             continue
         verdict = judge(trim, bench)
+        try:
+            counts = trial_counts(Path(options.out) / f"cosim_seed{seed}", bench)
+        except (cosim.BenchError, OSError, ValueError) as error:
+            counts = f"not read ({error})"
+        say(f"  decision counts against a threshold of {search.threshold(cosim.COUNTS['peak'])}: transistors "
+            f"{counts}, model {verdict['counts']}")
         distance = "none" if verdict["distance"] is None else f"{verdict['distance']:+.3f}"
         say(f"  model, short counts: code {verdict['predicted']}, residual {verdict['residual_mv']:+.4f} mV "
               f"(comparator share {verdict['share_mv']:+.4f} mV not included), boundary with code "
