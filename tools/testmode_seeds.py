@@ -168,6 +168,8 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     began = clock.monotonic()
     results = run_all(options)
+    if options.collect:
+        say(f"read from the logs in {options.out}")
     say(f"commit {commit.stdout.strip() or 'unknown'}, corner {options.corner}, seeds "
           f"{' '.join(map(str, options.seeds))}, short counts {cosim.COUNTS}")
     failed = report(options, results)
