@@ -320,10 +320,16 @@ def main():
         print(f"{key} = {value}")
 
     # DECISIONS
+    # The comparator carries mismatch in seeded runs, so BIT may differ from the sign of its input in
+    # the decision errors; threshold_misses counts the decisions that no single offset explains.
     errors, decisions, smallest = sim.decision_errors(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd)
     print(f"decision_errors = {errors}")
     print(f"decisions = {decisions}")
     print(f"smallest_input_mv = {smallest * 1e3:.3f}")
+    misses, low, high = sim.threshold_misses(*sim.decision_reads(time, bit, cp - cn, p1ab, FIRST_EDGE, vdd))
+    print(f"threshold_misses = {misses}")
+    print(f"comparator_window_low_mv = {low * 1e3:.3f}")
+    print(f"comparator_window_high_mv = {high * 1e3:.3f}")
     print(f"run_minutes = {(lead_seconds + seconds) / 60:.2f}")
 
 

@@ -335,6 +335,34 @@ def decision_errors(time, bit, difference, clock, first_edge, vdd, read_phase=0.
     return int(np.sum(wrong)), len(inputs), float(np.min(np.abs(inputs)))
 
 
+def decision_reads(time, bit, difference, clock, first_edge, vdd, read_phase=0.25):
+    """The comparator input and the BIT read (True for 1) of every decision, taken as decision_errors takes them."""
+    errors, count, smallest = decision_errors(time, bit, difference, clock, first_edge, vdd, read_phase)
+    fired = crossings(np.asarray(time, dtype=float), np.asarray(clock, dtype=float), vdd / 2)
+    fired = fired[fired > first_edge]
+    cycle = np.floor((fired - first_edge) / PERIOD).astype(int)
+    reads = first_edge + (cycle + 1 + read_phase) * PERIOD
+    fired, reads = fired[reads <= time[-1]], reads[reads <= time[-1]]
+    return np.interp(fired, time, difference), np.interp(reads, time, bit) > vdd / 2
+
+
+def threshold_misses(inputs, ones):
+    """Decisions that no single comparator threshold explains, and the window that the best threshold
+    lies in (highest input read 0, lowest input read 1).
+
+    With mismatch the comparator carries its own offset, so BIT can differ from the sign of its input
+    by design; a lost decision shows as one that no threshold fits."""
+    inputs, ones = np.asarray(inputs, dtype=float), np.asarray(ones, dtype=bool)
+    order = np.argsort(inputs, kind="stable")
+    inputs, ones = inputs[order], ones[order]
+    # misses with the threshold below sorted decision k: ones below it plus zeros at or above it
+    misses = np.concatenate([[0], np.cumsum(ones)]) + np.concatenate([np.cumsum((~ones)[::-1])[::-1], [0]])
+    best = int(np.argmin(misses))
+    low = inputs[~ones].max() if (~ones).any() else -np.inf
+    high = inputs[ones].min() if ones.any() else np.inf
+    return int(misses[best]), float(low), float(high)
+
+
 def settled_swing(time, x1p, x1n, x2p, x2n, first_edge, cycles, start=0, before=5e-9):
     """Integrator outputs held at the end of each phase, `before` the clock source edge that ends it, over
     cycles start to start + cycles. Returns the highest and lowest single output and, for x1 and x2,

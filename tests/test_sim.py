@@ -365,3 +365,16 @@ def test_settled_swing_refuses_a_short_or_garbled_record():
     garbled[len(time) // 3:] = np.nan
     with pytest.raises(sim.SimulationError, match="not finite"):
         sim.settled_swing(time, flat, garbled, flat, flat, FIRST_EDGE, 2)
+
+
+# DECISIONS UNDER A COMPARATOR OFFSET
+
+def test_a_comparator_offset_fits_one_threshold():
+    inputs = [-3e-3, -2e-3, -1e-3, 0.5e-3, 1e-3]
+    assert sim.threshold_misses(inputs, [False, False, True, True, True]) == (0, -2e-3, -1e-3)
+
+
+def test_a_lost_decision_fits_no_threshold():
+    inputs = [-3e-3, -2e-3, -1e-3, 0.5e-3, 1e-3]
+    assert sim.threshold_misses(inputs, [False, True, False, True, True])[0] == 1
+    assert sim.threshold_misses(inputs, [True, True, True, False, True])[0] == 1

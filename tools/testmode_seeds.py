@@ -70,6 +70,18 @@ def trial_counts(folder, figures):
     return [replayed.get(f"trial{trial}_count") for trial in range(1, search.BITS + 1)]
 
 
+def decision_threshold(folder, figures):
+    """Decisions that no single comparator threshold explains, and the window of that threshold (mV)."""
+    if "threshold_misses" in figures:
+        return (int(figures["threshold_misses"]), figures["comparator_window_low_mv"],
+                figures["comparator_window_high_mv"])
+    time, (bit, cp, cn, p1ab, *pins) = cosim.sim.read_columns(Path(folder) / "cosim.txt", 4 + len(cosim.PINS))
+    vdd = float(seeded.header_value((Path(folder) / "header.spice").read_text(), r"^\.param\s+vdd\s*=\s*(\S+)", "vdd"))
+    reads = cosim.sim.decision_reads(time, bit, cp - cn, p1ab, cosim.FIRST_EDGE, vdd)
+    misses, low, high = cosim.sim.threshold_misses(*reads)
+    return misses, low * 1e3, high * 1e3
+
+
 # PREDICTION
 
 def loop_parameters(trim):
@@ -97,7 +109,7 @@ def judge(trim, bench):
     residual, neighbour, distance = boundary(parameters, predicted)
     code = int(bench["pin_code"])
     clean = all(bench[name] == 0 for name in ("code_mismatches", "output_mismatches", "count_mismatches",
-                                              "decision_errors"))
+                                              "threshold_misses"))
     clean = clean and bench["done_edge"] == bench["expected_done_edge"] > 0
     clean = clean and bench["pin_code"] == bench["logic_code"] == bench["replay_code"]
     near = distance is not None and abs(distance) <= 0.25
@@ -136,6 +148,15 @@ def report(options, results):
             say("  FAIL: a bench did not finish")
             failed = True
             continue
+        try:
+            misses, low, high = decision_threshold(Path(options.out) / f"cosim_seed{seed}", bench)
+            bench = {**bench, "threshold_misses": misses}
+            say(f"  cosim decisions: {bench['decision_errors']:.0f} of {bench['decisions']:.0f} differ from the sign of "
+                f"the comparator input, {misses} fit no single threshold, which lies between {low:.3f} and "
+                f"{high:.3f} mV")
+        except (cosim.sim.SimulationError, seeded.SeededError, OSError, ValueError) as error:
+            say(f"  cosim decisions not read ({error})")
+            bench = {**bench, "threshold_misses": -1}
         verdict = judge(trim, bench)
         try:
             counts = trial_counts(Path(options.out) / f"cosim_seed{seed}", bench)
@@ -150,7 +171,7 @@ def report(options, results):
         passed = verdict["agrees"] and verdict["clean"]
         failed = failed or not passed
         say(f"  {'PASS' if passed else 'FAIL'}: transistor code {verdict['code']}, predicted {verdict['predicted']}"
-              f"{'' if verdict['clean'] else ', the cosim bench reports mismatches or decision errors'}")
+              f"{'' if verdict['clean'] else ', the cosim bench reports mismatches or decisions that fit no threshold'}")
     return failed
 
 
