@@ -76,7 +76,7 @@ ran in parallel on a machine loaded with other work (load about 16 on 8 cores), 
 runs one after the other beside them. The whole target took 63.4 minutes of wall time.
 
 That first report failed both seeds, because it required zero decision errors. The decision counts
-and the threshold check below were added afterwards (commit 339831b) and read from the same runs'
+and the threshold check below were added afterwards (commits bb05724 and 339831b) and read from the same runs'
 logs and waveforms by `python3 tools/testmode_seeds.py --collect --out build/testmode`, which gives
 the verdicts in the table.
 
