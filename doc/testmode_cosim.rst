@@ -76,9 +76,9 @@ ran in parallel on a machine loaded with other work (load about 16 on 8 cores), 
 runs one after the other beside them. The whole target took 63.4 minutes of wall time.
 
 That first report failed both seeds, because it required zero decision errors. The decision counts
-and the threshold check below were added afterwards (commits bb05724 and 339831b) and read from the same runs'
-logs and waveforms by `python3 tools/testmode_seeds.py --collect --out build/testmode`, which gives
-the verdicts in the table.
+and the threshold check below were added afterwards (commits bb05724 and 339831b) and read from the
+same runs' logs and waveforms by `python3 tools/testmode_seeds.py --collect --out build/testmode`,
+which gives the verdicts in the table.
 
 .. list-table::
    :header-rows: 1
@@ -183,13 +183,13 @@ bench cause. The transistor code equals the product's code on the model, but the
 search ends 0.45 step past a boundary, outside the quarter-step allowance. The logic and its replay
 agree in every cycle here too.
 
-Every decision that differs from the sign of the comparator input lies on the negative side,
-within 3.7 mV of zero, and one threshold explains all 760 decisions of each run. These are the
-comparator's own mismatch offset, which the decision check of the nominal benches reads as errors,
-and not decisions lost by the solver. The cosim bench now prints threshold_misses and the threshold
-window beside decision_errors. The cosim comparator is another draw than the trim bench's, so its
-threshold (near -2.2 and -3.5 mV here) differs from the trim bench's reading. Through x2 and g either
-offset reaches the input at under 0.05 mV.
+Every decision that differs from the sign of the comparator input lies on the negative side, within
+3.7 mV of zero, and one threshold explains all 760 decisions of each run. These are the comparator's
+own mismatch offset, which the decision check of the nominal benches reads as errors, and not
+decisions lost by the solver. The cosim bench now prints threshold_misses and the threshold window
+beside decision_errors. The cosim comparator is another draw than the trim bench's, so its threshold
+(near -2.2 and -3.5 mV here) differs from the trim bench's reading. Through x2 and g either offset
+reaches the input at under 0.05 mV.
 
 Notes
 -----
