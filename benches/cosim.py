@@ -24,7 +24,7 @@ EDGE_GUARD = 5e-9
 TIMEOUT = 300
 RUN_MINUTES = 80
 
-# The whole modulator takes about 3.5 s of run time a cycle, so the logic runs with short counts
+# The whole modulator takes seconds of run time a cycle, so the logic runs with short counts
 # (752 cycles to DONE against 10384). The product keeps the defaults.
 COUNTS = {"start_discard": 32, "trial_discard": 16, "peak": 64}
 

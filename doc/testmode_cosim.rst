@@ -12,8 +12,9 @@ unlike the first trial code, so any code that reaches the pins from the wrong so
 Short counts
 ------------
 
-The whole modulator takes about 3.5 s of run time a cycle, and the product's search takes 10384
-cycles, so the bench overrides the logic's parameters in its wrapper. The product's instance (the
+The whole modulator takes several seconds of run time a cycle (4.8 and 5.0 s in the runs below),
+and the product's search takes 10384 cycles, so the bench overrides the logic's parameters in its
+wrapper. The product's instance (the
 trim flow, benches/trim_rtl.py and the Icarus benches in tests/rtl) keeps the defaults.
 
 .. list-table::
@@ -55,8 +56,8 @@ noise terms). The seed passes when:
 - the code at the TRIM pins equals the model's code, or is one off toward a boundary that the
   model's residual (untrimmed offset plus the trim of its code) lies within a quarter step of;
 - the replay of the logic's own CLK, RST_N and BIT through kumsid/search.py agrees with CODE, DONE,
-  the count and the pins in every cycle, DONE rises on edge 752 and no decision differs from the
-  sign of the comparator input.
+  the count and the pins in every cycle, DONE rises on edge 752 and one comparator threshold fits
+  every decision.
 
 Both benches run on the same seed through tools/seeded.py, which takes the header and cells from a
 nominal run at the corner and switches the kit's libraries to their mismatch sections. The macro
