@@ -177,15 +177,15 @@ Seed 6 passes. The logic, replayed from its own inputs, agrees with CODE, DONE, 
 TRIM pins in all 761 cycles, and the transistor counts lie within one count of the model's.
 
 Seed 8 fails the comparison as it is defined. Its first three counts lie within one count of the
-model's. The fourth is 2048 on transistors, just below the threshold, and 2049 on the model, on
-it, so the transistors keep bit 1 and settle on 14 while the model settles on 13.
-One count is 0.29 mV at the input, about the offset shift that the ideal clock phases of the trim
-bench cause. The transistor code equals the product's code on the model, but the model's short
-search ends 0.45 step past a boundary, outside the quarter-step allowance. The logic and its replay
-agree in every cycle here too.
+model's. The fourth is 2048 on transistors, just below the threshold, and 2049 on the model, on it,
+so the transistors keep bit 1 and settle on 14 while the model settles on 13. One count is 0.29 mV
+at the input, about the offset shift that the ideal clock phases of the trim bench cause. The
+transistor code equals the product's code on the model, but the model's short search ends 0.45 step
+past a boundary, outside the quarter-step allowance. The logic and its replay agree in every cycle
+here too.
 
 Every decision that differs from the sign of the comparator input lies on the negative side, within
-3.7 mV of zero, and one threshold explains all 760 decisions of each run. These are the comparator's
+3.3 mV of zero, and one threshold explains all 760 decisions of each run. These are the comparator's
 own mismatch offset, which the decision check of the nominal benches reads as errors, and not
 decisions lost by the solver. The cosim bench now prints threshold_misses and the threshold window
 beside decision_errors. The cosim comparator is another draw than the trim bench's, so its threshold
