@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results plots tone
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results plots tone testmode
 
 setup: build/.setup
 
@@ -68,6 +68,12 @@ mismatch: setup layout
 # A -3 dBFS tone at 1 kHz through the whole modulator at ss_cold, against the model; results in doc/tone.rst
 tone: setup layout
 	signoff sim signoff/kumsid.toml tone --corner ss_cold --samples 0
+
+# Trim search on transistors against the model for two mismatch seeds at tt, about an hour
+# with 3 ngspice runs at once; results go into doc/testmode_cosim.rst
+SEEDED_SOURCE ?= build/seeded/source
+testmode: setup layout
+	$(PYTHON) tools/testmode_seeds.py --corner tt --seeds 6 8 --out build/testmode --source $(SEEDED_SOURCE)
 
 # Each block's shortest bench at the crossings of the ranges; results go into doc/crossings.rst
 crossings: setup layout

@@ -389,3 +389,16 @@ def test_absolute_start_reaches_every_segment(tmp_path, monkeypatch):
     assert starts[0] == 0.0
     assert starts[1] == pytest.approx(begin_of(0.1 * sim.PERIOD), rel=1e-12)
     assert starts[2] == pytest.approx(starts[1] + sim.SEGMENT * sim.PERIOD, rel=1e-9)
+
+
+# DECISIONS UNDER A COMPARATOR OFFSET
+
+def test_a_comparator_offset_fits_one_threshold():
+    inputs = [-3e-3, -2e-3, -1e-3, 0.5e-3, 1e-3]
+    assert sim.threshold_misses(inputs, [False, False, True, True, True]) == (0, -2e-3, -1e-3)
+
+
+def test_a_lost_decision_fits_no_threshold():
+    inputs = [-3e-3, -2e-3, -1e-3, 0.5e-3, 1e-3]
+    assert sim.threshold_misses(inputs, [False, True, False, True, True])[0] == 1
+    assert sim.threshold_misses(inputs, [True, True, True, False, True])[0] == 1
