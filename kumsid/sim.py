@@ -354,13 +354,8 @@ def decisions(time, bit, difference, clock, first_edge, vdd, read_phase=0.25):
 
 def decision_reads(time, bit, difference, clock, first_edge, vdd, read_phase=0.25):
     """The comparator input and the BIT read (True for 1) of every decision, taken as decision_errors takes them."""
-    errors, count, smallest = decision_errors(time, bit, difference, clock, first_edge, vdd, read_phase)
-    fired = crossings(np.asarray(time, dtype=float), np.asarray(clock, dtype=float), vdd / 2)
-    fired = fired[fired > first_edge]
-    cycle = np.floor((fired - first_edge) / PERIOD).astype(int)
-    reads = first_edge + (cycle + 1 + read_phase) * PERIOD
-    fired, reads = fired[reads <= time[-1]], reads[reads <= time[-1]]
-    return np.interp(fired, time, difference), np.interp(reads, time, bit) > vdd / 2
+    inputs, wrong = decisions(time, bit, difference, clock, first_edge, vdd, read_phase)
+    return inputs, wrong != (inputs > 0)
 
 
 def threshold_misses(inputs, ones):
