@@ -65,7 +65,7 @@ netlist draws the samplers, integrator 1, the trim DAC and the bias in the same 
 bench's deck, so those blocks get the same devices in both benches. The comparator is another draw,
 because the trim bench reads it in a deck of its own. Integrator 2, the summer and the clock
 generator carry mismatch in the cosim bench only, and the trim bench replaces the clock generator
-with ideal phases (an offset shift of about 0.1 mV, 0.34 counts at PEAK 64).
+with bench phases, pulse sources through 500 Ohm (an offset shift of about 0.1 mV, 0.34 counts at PEAK 64).
 
 Results
 -------
