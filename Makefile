@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results plots tone testmode
+.PHONY: setup pytest signoff test density sim layout crossings noise pictures flow cosim mismatch results tables plots tone testmode
 
 setup: build/.setup
 
@@ -95,6 +95,10 @@ pictures: layout
 RUN ?= build/signoff/kumsid
 results: setup
 	$(PYTHON) tools/ci_results.py $(RUN) --commit $(COMMIT) --date $(DATE)
+
+# Results tables of the datasheet and the README from the record
+tables: setup
+	$(PYTHON) tools/results_tables.py
 
 # Datasheet plots (doc/datasheet_*.png) from the record and the model
 plots: setup

@@ -103,7 +103,7 @@ TRIM[4:0]. The sequence, its timing and the failure cases are given in the teste
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 100a112 (2026-12-24), that is
+Every figure below comes from one clean-clone CI run, named above each table, that is
 `signoff run signoff/kumsid.toml` in a fresh clone, kept in doc/results/ci_figures.csv by
 tools/ci_results.py. The plots are drawn from that record by `make plots` (tools/datasheet_plots.py),
 which reruns the model with the parameters recorded at each corner. The column "from" tells how each
@@ -125,37 +125,7 @@ Mismatch is simulated only in the offset and trim rows (16 fixed seeds). The cor
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 85 C, fast
 resistors and capacitors). Where a row covers several inputs or seeds, the worst is given.
 
-=============================================================  ================  ===========  =========  =========  =========
-figure                                                         from              required     tt         ss_cold    ff_hot
-=============================================================  ================  ===========  =========  =========  =========
-SNDR in 1 kHz, worst of 10 tones at -3 dBFS (dB)               model             >= 78        80.54      81.71      80.22
-NTF zeros (Hz)                                                 model                          762        733        772
-noise at the input, kT/C and OTA 1 thermal (mV rms a cycle)    model, estimate                0.205      0.186      0.238
-density error, worst of 5 DC inputs (% of full scale)          extracted core    <= 1         0.107      0.120      0.132
-decisions lost, density runs                                   extracted core    0            0          0          0
-model against transistors, density (% of full scale)           model, core       <= 1         0.037      0.037      0.049
-start-up after the supply ramp (clock cycles)                  extracted core    <= 32        16         18         18
-sampler SFDR, full-scale 1 kHz tone (dB)                       extracted block   >= 80        101.7      85.6       110.6
-largest voltage across a sampler device (V)                    extracted block   <= 1.6       1.460      1.490      1.424
-x1 output high at 0.35 V differential (V)                      extracted block   <= 0.75      0.724      0.723      0.720
-x1 output low at 0.35 V differential (V)                       extracted block   >= 0.35      0.374      0.373      0.370
-OTA 1 DC gain (dB)                                             schematic         >= 60        64.4       64.7       63.3
-OTA 1 phase margin, worse phase (degrees)                      schematic         >= 60        71.9       73.2       70.5
-OTA 1 common-mode phase margin (degrees)                       schematic         >= 45        84.7       84.8       84.6
-OTA 2 phase margin, worse phase (degrees)                      schematic         >= 60        78.0       79.0       76.7
-OTA 2 common-mode phase margin (degrees)                       schematic         >= 45        82.7       83.1       83.0
-comparator resolve time for 10 uV (ns)                         schematic         <= 20        1.57       3.01       1.09
-comparator gap, P1A falling to P2 rising (ns)                  schematic         >= 30        52.8       74.3       43.2
-clock non-overlap (ns)                                         schematic         >= 1         2.41       3.49       1.63
-untrimmed offset, worst of 16 seeds (mV)                       extracted block   <= 12        1.419      1.384      1.465
-trimmed offset, worst of 16 seeds (mV)                         block, model      <= 1         0.495      0.759      0.381
-trim step, largest of 31, worst seed (mV)                      extracted block   <= 0.8       0.7912     0.7901     0.7922
-trim step, smallest of 31, worst seed (mV)                     extracted block   > 0          0.7737     0.7743     0.7785
-trim span from the middle code, smaller end (mV)               extracted block   >= 12        12.128     12.100     12.150
-offset shift in test mode (mV)                                 extracted block   <= 0.1       0.008      0.025      0.037
-input leak in test mode (mV)                                   extracted block   <= 0.1       0.000      0.000      0.000
-power at 1.2 V and 27 C (uW)                                   extracted core    <= 18        7.93
-=============================================================  ================  ===========  =========  =========  =========
+.. include:: results/results_table.rst
 
 The offset, trim and test-mode rows read the drift of integrator 1 with both samplers (extracted) and
 the trim DAC and bias (schematics). The offset rows take each seed at seven conditions (27 C at
@@ -197,28 +167,7 @@ Offset over the mismatch seeds
 Each value is the worst of the seven conditions for that seed, in mV. The code is the one the trim
 search settles on at 27 C and 1.2 V.
 
-======  ======  =======  ======  ======  =======  ======  ====  =======  ======
-\       untrimmed                trimmed                  code
-------  -----------------------  -----------------------  ---------------------
-seed    tt      ss_cold  ff_hot  tt      ss_cold  ff_hot  tt    ss_cold  ff_hot
-======  ======  =======  ======  ======  =======  ======  ====  =======  ======
-1       1.237   1.152    1.302   0.083   0.292    0.145   17    17       17
-2       0.687   0.664    0.717   0.320   0.305    0.331   16    16       16
-3       0.248   0.284    0.247   0.187   0.148    0.198   15    15       15
-4       1.060   1.011    1.093   0.169   0.449    0.144   17    17       17
-5       0.223   0.282    0.204   0.351   0.308    0.380   15    15       15
-6       1.419   1.384    1.465   0.216   0.182    0.245   17    17       17
-7       0.102   0.283    0.141   0.495   0.425    0.381   15    15       16
-8       1.241   1.343    1.246   0.093   0.192    0.086   14    14       14
-9       0.292   0.272    0.324   0.224   0.394    0.187   16    16       16
-10      0.536   0.633    0.535   0.139   0.247    0.120   15    15       15
-11      0.736   0.704    0.761   0.321   0.279    0.331   16    16       16
-12      0.766   1.159    0.747   0.374   0.759    0.339   15    15       15
-13      0.717   0.854    0.726   0.349   0.479    0.332   15    15       15
-14      0.966   0.946    0.994   0.464   0.465    0.369   16    16       17
-15      1.166   1.231    1.170   0.136   0.105    0.162   14    14       14
-16      0.475   0.555    0.484   0.075   0.120    0.090   15    15       15
-======  ======  =======  ======  ======  =======  ======  ====  =======  ======
+.. include:: results/offsets_table.rst
 
 Power
 -----
@@ -228,14 +177,7 @@ Power is simulated on the whole modulator (extracted core) at tt, 1.2 V and 27 C
 and the IBIAS source. The charge of the CLK, TEST and TRIM inputs is left to the logic that drives
 them.
 
-==========================================  ======
-source                                      uW
-==========================================  ======
-VDD                                         7.40
-VREFP and VREFN, with the reference charge  0.30
-IBIAS at its pin                            0.22
-total                                       7.93
-==========================================  ======
+.. include:: results/power_table.rst
 
 Area
 ----

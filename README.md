@@ -78,92 +78,88 @@ a CK pin, which its devices no longer use since the recharge switch moved to CKB
 
 ## Results
 
-The SNDR row comes from the model, with every parameter measured on transistors at the corner by
-the model bench and the noise terms as estimates (kT/C, and .noise of both OTAs). Every other row
-comes from transistors. The sampler and integrator 1 are their extracted layouts in every bench
-that contains them, except the OTA benches, which keep OTA 1 and OTA 2 on the schematic. Every
-other block is its schematic with estimated wire loads (signoff's table lists the whole-circuit
-rows as "met on the schematic"). Mismatch is simulated only in the offset and trim rows (16 fixed
-seeds). Every figure below comes from the clean-clone CI run of commit 100a112 (2026-12-24).
+The datasheet (doc/datasheet.rst) gives these results with its plots. The SNDR row comes from the
+model, with every parameter measured on transistors at the corner by the model bench and the noise
+terms as estimates (kT/C, and .noise of both OTAs). Every other row comes from transistors. The
+sampler and integrator 1 are their extracted layouts in every bench that contains them, except the
+OTA benches, which keep OTA 1 and OTA 2 on the schematic. Every other block is its schematic with
+estimated wire loads (signoff's table lists the whole-circuit rows as "met on the schematic").
+Mismatch is simulated in CI only in the offset and trim rows (16 fixed seeds). The table is made
+from the record of a clean-clone CI run by `make tables`.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| SNDR, model, worst of 10 tones at -3 dBFS | at least 78 dB | 80.54 dB | 81.71 dB | 80.22 dB |
-| density error, worst of 5 inputs | at most 1% of full scale | 0.107% | 0.120% | 0.132% |
-| decisions lost to the solver, density runs | 0 | 0 | 0 | 0 |
-| model against transistors, density runs, worst of 5 inputs | at most 1% of full scale | 0.037% | 0.037% | 0.049% |
-| sampler SFDR, extracted | at least 80 dB | 101.7 dB | 85.6 dB | 110.6 dB |
-| largest voltage across two terminals of a sampler device, extracted | at most 1.6 V | 1.460 V | 1.490 V | 1.424 V |
-| OTA 1 DC gain | at least 60 dB | 64.4 dB | 64.7 dB | 63.3 dB |
-| OTA 1 phase margin, worse phase | at least 60 degrees | 71.9 | 73.2 | 70.5 |
-| OTA 1 common-mode phase margin | at least 45 degrees | 84.7 | 84.8 | 84.6 |
-| OTA 2 phase margin, worse phase | at least 60 degrees | 78.0 | 79.0 | 76.7 |
-| OTA 2 common-mode phase margin | at least 45 degrees | 82.7 | 83.1 | 83.0 |
-| x1 high output at 0.35 V differential, extracted | at most 0.75 V | 0.724 V | 0.723 V | 0.720 V |
-| x1 low output at 0.35 V differential, extracted | at least 0.35 V | 0.374 V | 0.373 V | 0.370 V |
-| comparator resolve time | at most 20 ns | 1.57 ns | 3.01 ns | 1.09 ns |
-| clock gap for the comparator | at least 30 ns | 52.8 ns | 74.3 ns | 43.2 ns |
-| clock non-overlap | at least 1 ns | 2.41 ns | 3.49 ns | 1.63 ns |
-| start-up | at most 32 cycles | 16 | 18 | 18 |
-| power, 1.2 V and 27 C | at most 18 uW | 7.93 uW |  |  |
-| untrimmed offset, worst of 16 seeds and 7 conditions | at most 12 mV | 1.419 mV | 1.384 mV | 1.465 mV |
-| trimmed offset, worst of 16 seeds and 7 conditions | at most 1 mV | 0.495 mV | 0.759 mV | 0.381 mV |
-| trim step, largest of the 31, worst of 16 seeds | at most 0.8 mV | 0.7912 mV | 0.7901 mV | 0.7922 mV |
-| trim step, smallest, worst of 16 seeds | at least 0 | 0.7737 mV | 0.7743 mV | 0.7785 mV |
-| trim span from the middle, smaller end, worst of 16 seeds | at least 12 mV | 12.128 mV | 12.100 mV | 12.150 mV |
-| test-mode shift of the offset | at most 0.1 mV | 0.008 mV | 0.025 mV | 0.037 mV |
-| test-mode leak from the driven inputs | at most 0.1 mV | 0.000 mV | 0.000 mV | 0.000 mV |
-| integrator 1 a1 error, extracted | at most 0.5% | 0.196% | 0.177% | 0.231% |
-| trim logic bench failures (Icarus) | 0 | 0 |  |  |
-| trim logic outputs unknown after reset (Icarus) | 0 | 0 |  |  |
-| trim logic routing and antenna violations (OpenROAD) | 0 | 0 |  |  |
-| trim logic setup slack, 5% derate, worse of slow and fast | at least 0 | 389.7 ns |  |  |
-| trim logic hold slack, 5% derate, worse of slow and fast | at least 0 | 0.187 ns |  |  |
+<!-- results table: made by tools/results_tables.py -->
 
-The SNDR record is 2^16 clock cycles after 1024 of settling, ten tones from 66 to 973 Hz with
-332 Hz among them, one noise draw for each (seed k + 1 for the k-th tone). The model bench read
-g = 8.96e-4, 8.29e-4 and 9.19e-4 (NTF zeros at 762, 733 and 772 Hz), a2 = 0.390, OTA gains of
-1657 and 1375 V/V at tt, and noise1 = 0.205, 0.186 and 0.238 mV rms a cycle at tt, ss_cold and
-ff_hot (kT/C and OTA 1 thermal, an estimate from .noise).
+Figures from the clean-clone CI run of commit 100a112 (2026-12-24), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
 
-The untrimmed offset of each mismatch seed, the worst of its seven conditions (27 C at 1.08, 1.2
-and 1.32 V, 0 C and 85 C at 1.2 V, 0 C at 1.08 V and 85 C at 1.32 V), in mV, from the same run:
+| figure | from | required | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| SNDR in 1 kHz, worst of 10 tones at -3 dBFS (dB) | model | >= 78 | 80.54 | 81.71 | 80.22 |
+| NTF zeros (Hz) | model |  | 762 | 733 | 772 |
+| noise at the input, kT/C and OTA 1 thermal (mV rms a cycle) | model, estimate |  | 0.205 | 0.186 | 0.238 |
+| density error, worst of 5 DC inputs (% of full scale) | extracted core | <= 1 | 0.107 | 0.120 | 0.132 |
+| decisions lost, density runs | extracted core | 0 | 0 | 0 | 0 |
+| model against transistors, density (% of full scale) | model, core | <= 1 | 0.037 | 0.037 | 0.049 |
+| start-up after the supply ramp (clock cycles) | extracted core | <= 32 | 16 | 18 | 18 |
+| sampler SFDR, full-scale 1 kHz tone (dB) | extracted block | >= 80 | 101.7 | 85.6 | 110.6 |
+| largest voltage across a sampler device (V) | extracted block | <= 1.6 | 1.460 | 1.490 | 1.424 |
+| x1 output high at 0.35 V differential (V) | extracted block | <= 0.75 | 0.724 | 0.723 | 0.720 |
+| x1 output low at 0.35 V differential (V) | extracted block | >= 0.35 | 0.374 | 0.373 | 0.370 |
+| OTA 1 DC gain (dB) | schematic | >= 60 | 64.4 | 64.7 | 63.3 |
+| OTA 1 phase margin, worse phase (degrees) | schematic | >= 60 | 71.9 | 73.2 | 70.5 |
+| OTA 1 common-mode phase margin (degrees) | schematic | >= 45 | 84.7 | 84.8 | 84.6 |
+| OTA 2 phase margin, worse phase (degrees) | schematic | >= 60 | 78.0 | 79.0 | 76.7 |
+| OTA 2 common-mode phase margin (degrees) | schematic | >= 45 | 82.7 | 83.1 | 83.0 |
+| comparator resolve time for 10 uV (ns) | schematic | <= 20 | 1.57 | 3.01 | 1.09 |
+| comparator gap, P1A falling to P2 rising (ns) | schematic | >= 30 | 52.8 | 74.3 | 43.2 |
+| clock non-overlap (ns) | schematic | >= 1 | 2.41 | 3.49 | 1.63 |
+| untrimmed offset, worst of 16 seeds (mV) | extracted block | <= 12 | 1.419 | 1.384 | 1.465 |
+| trimmed offset, worst of 16 seeds (mV) | block, model | <= 1 | 0.495 | 0.759 | 0.381 |
+| trim step, largest of 31, worst seed (mV) | extracted block | <= 0.8 | 0.7912 | 0.7901 | 0.7922 |
+| trim step, smallest of 31, worst seed (mV) | extracted block | > 0 | 0.7737 | 0.7743 | 0.7785 |
+| trim span from the middle code, smaller end (mV) | extracted block | >= 12 | 12.128 | 12.100 | 12.150 |
+| offset shift in test mode (mV) | extracted block | <= 0.1 | 0.008 | 0.025 | 0.037 |
+| input leak in test mode (mV) | extracted block | <= 0.1 | 0.000 | 0.000 | 0.000 |
+| power at 1.2 V and 27 C (uW) | extracted core | <= 18 | 7.93 |  |  |
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.237 | 0.687 | 0.248 | 1.060 | 0.223 | 1.419 | 0.102 | 1.241 | 0.292 | 0.536 | 0.736 | 0.766 | 0.717 | 0.966 | 1.166 | 0.475 |
-| ss_cold | 1.152 | 0.664 | 0.284 | 1.011 | 0.282 | 1.384 | 0.283 | 1.343 | 0.272 | 0.633 | 0.704 | 1.159 | 0.854 | 0.946 | 1.231 | 0.555 |
-| ff_hot | 1.302 | 0.717 | 0.247 | 1.093 | 0.204 | 1.465 | 0.141 | 1.246 | 0.324 | 0.535 | 0.761 | 0.747 | 0.726 | 0.994 | 1.170 | 0.484 |
+Untrimmed and trimmed offsets (mV, the worst of seven conditions) and the trim code of each mismatch seed:
 
-The code that the trim search (kumsid/search.py, the search of rtl/kumsid_trim.sv) settles on at
-27 C and 1.2 V, on model bitstreams that carry the seed's integrator 1 offset, its trim levels and
-the input-referred share of its comparator offset:
+| seed | untrimmed tt | untrimmed ss_cold | untrimmed ff_hot | trimmed tt | trimmed ss_cold | trimmed ff_hot | code tt | code ss_cold | code ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.237 | 1.152 | 1.302 | 0.083 | 0.292 | 0.145 | 17 | 17 | 17 |
+| 2 | 0.687 | 0.664 | 0.717 | 0.320 | 0.305 | 0.331 | 16 | 16 | 16 |
+| 3 | 0.248 | 0.284 | 0.247 | 0.187 | 0.148 | 0.198 | 15 | 15 | 15 |
+| 4 | 1.060 | 1.011 | 1.093 | 0.169 | 0.449 | 0.144 | 17 | 17 | 17 |
+| 5 | 0.223 | 0.282 | 0.204 | 0.351 | 0.308 | 0.380 | 15 | 15 | 15 |
+| 6 | 1.419 | 1.384 | 1.465 | 0.216 | 0.182 | 0.245 | 17 | 17 | 17 |
+| 7 | 0.102 | 0.283 | 0.141 | 0.495 | 0.425 | 0.381 | 15 | 15 | 16 |
+| 8 | 1.241 | 1.343 | 1.246 | 0.093 | 0.192 | 0.086 | 14 | 14 | 14 |
+| 9 | 0.292 | 0.272 | 0.324 | 0.224 | 0.394 | 0.187 | 16 | 16 | 16 |
+| 10 | 0.536 | 0.633 | 0.535 | 0.139 | 0.247 | 0.120 | 15 | 15 | 15 |
+| 11 | 0.736 | 0.704 | 0.761 | 0.321 | 0.279 | 0.331 | 16 | 16 | 16 |
+| 12 | 0.766 | 1.159 | 0.747 | 0.374 | 0.759 | 0.339 | 15 | 15 | 15 |
+| 13 | 0.717 | 0.854 | 0.726 | 0.349 | 0.479 | 0.332 | 15 | 15 | 15 |
+| 14 | 0.966 | 0.946 | 0.994 | 0.464 | 0.465 | 0.369 | 16 | 16 | 17 |
+| 15 | 1.166 | 1.231 | 1.170 | 0.136 | 0.105 | 0.162 | 14 | 14 | 14 |
+| 16 | 0.475 | 0.555 | 0.484 | 0.075 | 0.120 | 0.090 | 15 | 15 | 15 |
+<!-- end of results table -->
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17 | 16 | 15 | 17 | 15 | 17 | 15 | 14 | 16 | 15 | 16 | 15 | 15 | 16 | 14 | 15 |
-| ss_cold | 17 | 16 | 15 | 17 | 15 | 17 | 15 | 14 | 16 | 15 | 16 | 15 | 15 | 16 | 14 | 15 |
-| ff_hot | 17 | 16 | 15 | 17 | 15 | 17 | 16 | 14 | 16 | 15 | 16 | 15 | 15 | 17 | 14 | 15 |
+The comparator offset of each seed, read in a deck of its own, reaches the modulator input through
+x2 and g at 0.13 mV at most (comparator_share_mv in doc/results/ci_figures.csv); the trimmed offset
+includes it. Both drawn blocks sign off with SIGNOFF PASS in the same CI run (DRC, LVS, their rows
+on the extraction, and the planted Ci1 wiring fault caught by LVS).
 
-The trimmed offset, the worst of the seven conditions with that code held, in mV:
+Three longer runs outside CI show on transistors what the rows cannot:
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.083 | 0.320 | 0.187 | 0.169 | 0.351 | 0.216 | 0.495 | 0.093 | 0.224 | 0.139 | 0.321 | 0.374 | 0.349 | 0.464 | 0.136 | 0.075 |
-| ss_cold | 0.292 | 0.305 | 0.148 | 0.449 | 0.308 | 0.182 | 0.425 | 0.192 | 0.394 | 0.247 | 0.279 | 0.759 | 0.479 | 0.465 | 0.105 | 0.120 |
-| ff_hot | 0.145 | 0.331 | 0.198 | 0.144 | 0.380 | 0.245 | 0.381 | 0.086 | 0.187 | 0.120 | 0.331 | 0.339 | 0.332 | 0.369 | 0.162 | 0.090 |
-
-The comparator offset of each seed at its own input, in mV. Through x2 and g it reaches the modulator
-input at 0.13 mV at most (comparator_share_mv), which the trimmed offset includes:
-
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.711 | -1.336 | 8.125 | -0.892 | -7.561 | 7.368 | -3.014 | 1.920 | 6.569 | -3.664 | 7.019 | -3.061 | 0.982 | 21.598 | 0.790 | -13.177 |
-| ss_cold | -4.368 | -1.018 | 9.741 | -3.796 | -4.634 | 9.267 | 0.528 | -0.423 | 4.356 | -3.528 | 10.263 | -6.056 | -1.856 | 19.541 | 2.213 | -11.631 |
-| ff_hot | -1.553 | 0.656 | 6.801 | -2.103 | -8.162 | 8.796 | -7.510 | 1.331 | 5.053 | -5.471 | 8.279 | -4.629 | -1.966 | 20.946 | -0.852 | -15.034 |
-
-Both drawn blocks sign off with SIGNOFF PASS in the same CI run (DRC, LVS, their rows on the
-extraction, and the planted Ci1 wiring fault caught by LVS).
+- The trim search in test mode (`make testmode`, doc/testmode_cosim.rst). The whole modulator with
+  the trim logic in Icarus through d_cosim, with shortened counts, settled on code 17 for seed 6 and
+  14 for seed 8 at tt, the codes of the trim bench's full-count search. The same shortened search
+  run on the model predicts 17 and 13, so seed 8 misses the comparison as it is defined (one count
+  at the last trial's threshold).
+- A -3 dBFS tone at 1 kHz at ss_cold (`make tone`, doc/tone.rst). x1 and x2 held inside 0.394 to
+  0.698 V, no decision lost, and the sinc^3 decimated bitstream within 0.110% of full scale of the
+  model's.
+- The density bench with mismatch (`make mismatch`, doc/mismatch.rst), on seeds 6 and 14 at every
+  corner and at -0.6, 0 and +0.6 of full scale.
 
 ## Run time
 
