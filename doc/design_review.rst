@@ -282,7 +282,7 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
        went from 0.611 to 0.548 V and the high output from 0.786 to 0.723 V, extracted.
      - cmfb_swing bench on the extracted integrator 1 at every corner, rows cmfb_swing_high (at
        most 0.75 V) and cmfb_swing_low (at least 0.35 V); OTA rows at every corner. A tone through
-       the whole modulator (W3) is not run yet.
+       the whole modulator (W3) was run once at ss_cold, outside CI.
    * - W2
      - The top plates of Cs1 leave the drawn integrator 1 for the trim capacitors in the undrawn
        trim DAC, with no wire estimate.
@@ -296,8 +296,11 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
    * - W3
      - No transistor run swings the loop as a -3 dBFS tone does.
      - minor
-     - A run of the whole modulator with a tone at ss_cold, outside CI.
-     - Nothing yet.
+     - A run of the whole modulator with a -3 dBFS 1 kHz tone at ss_cold, outside CI (`make tone`).
+       x1 and x2 held between 0.394 and 0.698 V with their common modes within 0.538 to 0.554 V,
+       no decision lost, and the sinc^3 decimated bitstream within 0.110% of full scale of the
+       model's (doc/tone.rst, extracted core, commit 593676d).
+     - `make tone`, outside CI, run once. One corner and one period only.
    * - W4
      - The density bench read its trim step from codes 15 and 16 once each, with the start-up drift
        in it (0.712 mV at ss_cold).

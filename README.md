@@ -14,9 +14,9 @@ netlists. Mismatch is simulated in the offset and trim rows (16 fixed seeds at e
 density runs have none. Release 0.3 adds the behavioural model (kumsid/model.py), whose bench takes
 every parameter from transistor benches at the corner and gives the SNDR, the trimmed offset over
 the seeds, the trim search in SystemVerilog (rtl/kumsid_trim.sv) with its Icarus bench and the
-stock OpenROAD flow, and the tester procedure (doc/tester_procedure.rst). The trim search on
-transistors, the mismatch runs of the whole modulator and the datasheet are still open
-(signoff/pending).
+stock OpenROAD flow, and the tester procedure (doc/tester_procedure.rst). It closes with the trim
+search run on transistors in test mode, a tone and mismatch through the whole modulator (runs
+outside CI), and the datasheet (doc/datasheet.rst).
 
 ## Block diagram
 
@@ -198,6 +198,12 @@ outside CI and record their results in doc/:
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.rst |
 | `make noise` | OTA 1 noise by device from .noise, an estimate | doc/design_notes.rst |
 | `make flow` | the stock OpenROAD flow on the trim logic, into build/flow | |
+| `make testmode` | the trim search on transistors with the logic in Icarus, seeds 6 and 8 at tt, about an hour | doc/testmode_cosim.rst |
+| `make tone` | a -3 dBFS 1 kHz tone through the whole modulator at ss_cold against the model, about 50 minutes | doc/tone.rst |
+| `make mismatch` | the density bench on seeds 6 and 14 at every corner, 18 runs, 1 to 2 hours on 8 cores | doc/mismatch.rst |
+| `make results RUN=... COMMIT=... DATE=...` | the record of a finished `signoff run` | doc/results/ci_figures.csv |
+| `make tables` | the results tables of the datasheet and this README, from the record | doc/results/ |
+| `make plots` | the datasheet plots, from the record and the model | doc/datasheet_*.png |
 
 ## Layout of the repository
 
@@ -211,5 +217,5 @@ outside CI and record their results in doc/:
 | flow/ | the OpenROAD flow files and script of the trim logic |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
-| tools/ | generators of committed data (gm/ID curves, layout pictures, the OTA 1 noise table) |
-| doc/ | design notes, design review, crossings, gm/ID curves, layout pictures |
+| tools/ | generators of committed data (gm/ID curves, layout pictures, the OTA 1 noise table, the CI record, tables and plots) and the drivers of the runs outside CI |
+| doc/ | datasheet, design notes, design review, tester procedure, the records of the runs outside CI, gm/ID curves, plots and layout pictures |
