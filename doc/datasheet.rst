@@ -207,10 +207,21 @@ The results of the whole modulator run with mismatch are recorded in doc/mismatc
 A tone through the whole modulator
 ----------------------------------
 
-The results of a tone run through the whole modulator on transistors are recorded in doc/tone.rst.
+A -3 dBFS tone at 1 kHz was run once through the whole modulator on transistors at ss_cold (extracted
+core, no mismatch, `make tone`, commit 593676d), one period after 32 cycles of start-up. The held
+outputs of x1 and x2 stayed between 0.394 and 0.698 V, inside the 0.35 to 0.75 V that the OTAs
+swing, with their common modes between 0.538 and 0.554 V, and no decision was lost. Decimated by a
+sinc^3 filter of 32, the bitstream lay within 0.110% of full scale of the model's on the same input
+(model parameters from the transistor block benches at ss_cold). The record is in doc/tone.rst.
 
 Trim search on transistors
 --------------------------
 
-The results of the trim search run on the whole modulator on transistors, with the trim logic in
-Icarus, are recorded in doc/testmode_cosim.rst.
+The trim search was run in test mode on the whole modulator on transistors (extracted core), with
+rtl/kumsid_trim.sv in Icarus through ngspice's d_cosim driving the trim DAC, for mismatch seeds 6
+and 8 at tt (`make testmode`). The counts were shortened through the logic's parameters (PEAK 64 in
+place of 1024), so a search takes 752 cycles in place of 10384. The logic settled on codes 17 and
+14, the codes that the trim bench's full-count search gives for those seeds. The same short search
+run on the model gives 17 and 13. For seed 8 the fourth trial's count was 2048 on transistors and
+2049 on the model against a threshold of 2049, one count being 0.29 mV at PEAK 64, so seed 8 misses
+the comparison as defined. The record is in doc/testmode_cosim.rst.
