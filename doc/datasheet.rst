@@ -209,8 +209,8 @@ A tone through the whole modulator
 
 A -3 dBFS tone at 1 kHz was run once through the whole modulator on transistors at ss_cold (extracted
 core, no mismatch, `make tone`, commit 593676d), one period after 32 cycles of start-up. The held
-outputs of x1 and x2 stayed between 0.394 and 0.698 V, inside the 0.35 to 0.75 V that the OTAs
-swing, with their common modes between 0.538 and 0.554 V, and no decision was lost. Decimated by a
+outputs of x1 and x2 stayed between 0.394 and 0.698 V, inside the 0.35 to 0.75 V window of the
+OTA outputs, with their common modes between 0.538 and 0.554 V, and no decision was lost. Decimated by a
 sinc^3 filter of 32, the bitstream lay within 0.110% of full scale of the model's on the same input
 (model parameters from the transistor block benches at ss_cold). The record is in doc/tone.rst.
 
