@@ -349,3 +349,30 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
        2 minutes a corner); the tone and mismatch runs are make targets outside CI.
      - CI's recorded time in the README. The clean-clone CI run of commit 100a112 took 104
        minutes and 774 CPU minutes, over the 90 minutes aimed at, so this is not met.
+   * - W11
+     - ngspice draws mismatch in netlist order, and the macro had the clock generator first, so a
+       trim code read on a seed belonged to another sample of integrator 1 than the whole
+       modulator of that seed.
+     - serious
+     - The macro netlist and the offset readings' deck now instantiate the samplers, integrator 1,
+       the trim DAC and the bias first, in the same order (design notes). The comparator is still
+       drawn in a deck of its own, so the comparator offset that the trim bench reads for a seed
+       is not that of the seed's modulator.
+     - `make mismatch` and `make testmode`, outside CI, which run the density and cosim benches on
+       single seeds through tools/seeded.py.
+   * - W12
+     - With mismatch, BIT can disagree with the sign of the comparator input by the comparator's
+       own offset, so a decision counted by the density bench is a lost decision only without
+       mismatch.
+     - minor
+     - The density bench prints the largest comparator input that BIT contradicts, and the cosim
+       bench the decisions that no single comparator threshold explains.
+     - `make mismatch` (doc/mismatch.rst) and `make testmode` (doc/testmode_cosim.rst). The
+       density_decisions row runs without mismatch.
+   * - W13
+     - The test-mode run on transistors uses short counts (PEAK 64), where one count is 0.29 mV at
+       the input, so the search can end one code off the nearest, on the model as well.
+     - minor
+     - Not fixed. Seed 8 at tt settled on code 14 on transistors, the trim bench's full-count
+       code, against 13 from the same short search on the model.
+     - `make testmode`, outside CI (doc/testmode_cosim.rst).
