@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kumsid import estimators, model, offset, sim, trim  # noqa: E402
+from kumsid import estimators, model, offset, sim  # noqa: E402
 
 START, LENGTH = 32, 256
 RAMP, FIRST_EDGE = 2e-6, 2.5e-6
@@ -44,15 +44,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # TRIM CODE AT 27 C AND 1.2 V
-    # Read with bench phases, as the trim bench reads, in a quarter of the time that the clock
-    # generator takes; its timing moves the offset by 0.1 to 0.2 mV, a quarter of a trim step at most.
-    # The order 15, 16, 16, 15 cancels the start-up drift from the step, which two readings left in.
-    middle = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
-    found = offset.readings(middle, name="offset_27C", clocks=False, pattern=2, options=offset.BENCH_OPTIONS)
-    low = (found[(27, 1.2, 15)] + found[(27, 1.2, 15, "again")]) / 2
-    high = (found[(27, 1.2, 16)] + found[(27, 1.2, 16, "again")]) / 2
-    untrimmed, step = (low + high) / 2, high - low
-    code = trim.nearest_code(untrimmed, step)
+    untrimmed, step, code = offset.middle_code()
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"trim_code = {code}")

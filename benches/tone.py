@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from kumsid import estimators, model, offset, parameters, sim, trim  # noqa: E402
+from kumsid import estimators, model, offset, parameters, sim  # noqa: E402
 
 START, LENGTH = 32, 256
 RAMP, FIRST_EDGE = 2e-6, 2.5e-6
@@ -96,13 +96,7 @@ def main():
     measured = parameters.measure(header, netlist, folder / "blocks")
 
     # TRIM CODE AT 27 C AND 1.2 V
-    # The same readings as the density bench: the order 15, 16, 16, 15 cancels the start-up drift.
-    middle = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
-    found = offset.readings(middle, name="offset_27C", clocks=False, pattern=2, options=offset.BENCH_OPTIONS)
-    low = (found[(27, 1.2, 15)] + found[(27, 1.2, 15, "again")]) / 2
-    high = (found[(27, 1.2, 16)] + found[(27, 1.2, 16, "again")]) / 2
-    untrimmed, step = (low + high) / 2, high - low
-    code = trim.nearest_code(untrimmed, step)
+    untrimmed, step, code = offset.middle_code()
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"trim_code = {code}")

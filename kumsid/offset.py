@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import estimators, sim
+from . import estimators, sim, trim
 
 A1 = 1 / 3
 PATTERN = 4
@@ -222,6 +222,20 @@ def readings_with_options(points, name="offset", vin_fs=0.0, test=0, minutes=30,
             else:
                 found[point] = drift(time, columns[0], start, GROUPS, pattern)
     return found, lines
+
+
+def middle_code(name="offset_27C"):
+    """Untrimmed offset, trim step and nearest code at 27 C and 1.2 V.
+
+    Read with bench phases, as the trim bench reads, in a quarter of the time that the clock
+    generator takes; its timing moves the offset by 0.1 to 0.2 mV, a quarter of a trim step at most.
+    The order 15, 16, 16, 15 cancels the start-up drift from the step, which two readings left in."""
+    middle = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
+    found = readings(middle, name=name, clocks=False, pattern=2, options=BENCH_OPTIONS)
+    low = (found[(27, 1.2, 15)] + found[(27, 1.2, 15, "again")]) / 2
+    high = (found[(27, 1.2, 16)] + found[(27, 1.2, 16, "again")]) / 2
+    untrimmed, step = (low + high) / 2, high - low
+    return untrimmed, step, trim.nearest_code(untrimmed, step)
 
 
 def alike(reads, options, rounds=3):
