@@ -202,7 +202,12 @@ The pictures are made from the drawn GDS by `make pictures`.
 Mismatch through the whole modulator
 ------------------------------------
 
-The results of the whole modulator run with mismatch are recorded in doc/mismatch.rst.
+The density bench was run with mismatch on seed 6 (the largest untrimmed offset) and seed 14 (the
+largest comparator offset as the trim bench reads it) at every corner and at -0.6, 0 and +0.6 of
+full scale, each run applying its own trim code (`make mismatch`, extracted core). The density error
+was at most 0.144% of full scale and the model gap at most 0.085%. BIT disagreed with the sign of
+the comparator input in 1 to 9 of 288 cycles a run, at inputs of 2.4 mV at most, which is the
+offset of the mismatched comparator and not a lost decision. The record is in doc/mismatch.rst.
 
 A tone through the whole modulator
 ----------------------------------
