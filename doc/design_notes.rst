@@ -193,6 +193,13 @@ Simulation time
    (56) and the comparator (39) are over their budgets. The offset readings run without the tighter chgtol, since it nearly doubled
    their time and moved the offset at tt by less than 1 uV (0.1262 against 0.1255 mV).
 
+Unit tests stalled beside the simulations
+   With the mismatch, tone and test-mode runs on all 8 cores, `make pytest` ran for over 30 minutes
+   in tests/test_model.py, at about 1.5 cores, where it takes 6 s alone. numpy's BLAS starts a
+   thread a core, and those threads spin while they wait, against the ngspice runs. With
+   OPENBLAS_NUM_THREADS=1 the same file passed in 5 s on the loaded machine. The Makefile now sets
+   one BLAS and OpenMP thread for everything it starts, the benches that signoff runs included.
+
 Run time of the density run (open)
    A density run must take at most 10 minutes on one thread with no decision lost to the solver.
    It does not yet: on the circuit of commit bd0f6ef (289 MOS devices with the ladder trim DAC and
