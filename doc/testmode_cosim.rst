@@ -179,7 +179,7 @@ TRIM pins in all 761 cycles, and the transistor counts lie within one count of t
 Seed 8 fails the comparison as it is defined. Its first three counts lie within one count of the
 model's. The fourth is 2048 on transistors, just below the threshold, and 2049 on the model, on it,
 so the transistors keep bit 1 and settle on 14 while the model settles on 13. One count is 0.29 mV
-at the input, about the offset shift that the ideal clock phases of the trim bench cause. The
+at the input, about the offset shift that the bench phases of the trim bench cause. The
 transistor code equals the product's code on the model, but the model's short search ends 0.45 step
 past a boundary, outside the quarter-step allowance. The logic and its replay agree in every cycle
 here too.
