@@ -89,7 +89,7 @@ from the record of a clean-clone CI run by `make tables`.
 
 <!-- results table: made by tools/results_tables.py -->
 
-Figures from the clean-clone CI run of commit 100a112 (2026-12-24), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
+Figures from the clean-clone CI run of commit 5e721c8 (2026-12-25), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
 
 | figure | from | required | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Figures from the clean-clone CI run of commit 100a112 (2026-12-24), signoff run 
 | trim step, largest of 31, worst seed (mV) | extracted block | <= 0.8 | 0.7912 | 0.7901 | 0.7922 |
 | trim step, smallest of 31, worst seed (mV) | extracted block | > 0 | 0.7737 | 0.7743 | 0.7785 |
 | trim span from the middle code, smaller end (mV) | extracted block | >= 12 | 12.128 | 12.100 | 12.150 |
-| offset shift in test mode (mV) | extracted block | <= 0.1 | 0.008 | 0.025 | 0.037 |
+| offset shift in test mode (mV) | extracted block | <= 0.1 | 0.008 | 0.038 | 0.037 |
 | input leak in test mode (mV) | extracted block | <= 0.1 | 0.000 | 0.000 | 0.000 |
 | power at 1.2 V and 27 C (uW) | extracted core | <= 18 | 7.93 |  |  |
 
@@ -163,14 +163,16 @@ Three longer runs outside CI show on transistors what the rows cannot:
 
 ## Run time
 
-The clean-clone CI run of commit 100a112, with an empty HOME, took 104 minutes of wall time and
-774 minutes of CPU on 8 cores. That is inside CI's 120 minutes but over the 90 minutes that CI is
-kept to, and a machine with fewer cores would take it past 120. The 48 trim runs (two more
-windows in each held condition, the combined extremes and a comparator reading a seed) and the 15
-density runs of 20 to 27 minutes each take most of it. The clean-clone CI run of commit af1dbe4
-took 73 minutes (569 minutes of CPU). The tries that brought the density run to its present
+The clean-clone CI run of commit 5e721c8 (2026-12-25), with an empty HOME and nothing else running
+on the machine, took 92 minutes of wall time and 703 minutes of CPU on 8 cores, and ended on SIGNOFF
+PASS for integrator1, kumsid and sampler. That is inside CI's 120 minutes but 2 minutes over the 90
+minutes that CI is kept to, and a machine with fewer cores would take it past 120. The 48 trim runs
+of the 16 mismatch seeds and the 15 density runs of 20 to 27 minutes each take most of it. The
+clean-clone CI run of commit 100a112 took 104 minutes (774 minutes of CPU).
+The tries that brought the density run to its present
 time, and those that lost decisions and were reverted, are in doc/design_notes.rst (Run time of
-the density run); the circuit has 294 MOS devices against the 200 planned.
+the density run); the circuit has 294 MOS devices against the 200 planned. The commits after
+5e721c8 change only documents and the record of that run.
 
 ## Set-up and use
 
