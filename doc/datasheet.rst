@@ -67,6 +67,9 @@ clock                    256 kHz, 50% duty, 2 ns edges through 500 Ohm
 BIT load                 20 fF
 =======================  ==================================================================
 
+Whole-macro transients need chgtol = 1e-17 C in ngspice. At the default of 1e-14 C the comparator's
+latches can flip inside one time step, which the circuit does not do.
+
 The reference pins carry the current of the trim divider. Through 1 kOhm this gives a gain error of
 about 0.17%, which the model takes from the transistor benches (its reference parameter).
 

@@ -377,3 +377,9 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
      - Not fixed. Seed 8 at tt settled on code 14 on transistors, the trim bench's full-count
        code, against 13 from the same short search on the model.
      - `make testmode`, outside CI (doc/testmode_cosim.rst).
+   * - W14
+     - The datasheet gave neither the chgtol that whole-macro transients need nor what the sampler
+       SFDR row reads, so a user's runs showed failures that the circuit does not have.
+     - minor
+     - Both stated in the datasheet and README.
+     - Nothing runs on documents.

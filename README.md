@@ -76,6 +76,9 @@ on its own. Its tie-in to the analog top, where its DAC[4:0] output drives the t
 mode, is not drawn yet, so the whole-modulator benches drive TRIM[4:0] directly. The sampler cell keeps
 a CK pin, which its devices no longer use since the recharge switch moved to CKB.
 
+Whole-macro transients need chgtol = 1e-17 C in ngspice. At the default of 1e-14 C the comparator's
+latches can flip inside one time step, which the circuit does not do.
+
 ## Results
 
 The datasheet (doc/datasheet.rst) gives these results with its plots. The SNDR row comes from the
@@ -100,7 +103,7 @@ Figures from the clean-clone CI run of commit 5e721c8 (2026-12-25), signoff run 
 | decisions lost, density runs | extracted core | 0 | 0 | 0 | 0 |
 | model against transistors, density (% of full scale) | model, core | <= 1 | 0.037 | 0.037 | 0.049 |
 | start-up after the supply ramp (clock cycles) | extracted core | <= 32 | 16 | 18 | 18 |
-| sampler SFDR, full-scale 1 kHz tone (dB) | extracted block | >= 80 | 101.7 | 85.6 | 110.6 |
+| sampler SFDR, one sampler alone on 1 pF, 0.3 V peak, DAC devices off (dB) | extracted block | >= 80 | 101.7 | 85.6 | 110.6 |
 | largest voltage across a sampler device (V) | extracted block | <= 1.6 | 1.460 | 1.490 | 1.424 |
 | x1 output high at 0.35 V differential (V) | extracted block | <= 0.75 | 0.724 | 0.723 | 0.720 |
 | x1 output low at 0.35 V differential (V) | extracted block | >= 0.35 | 0.374 | 0.373 | 0.370 |
@@ -120,6 +123,8 @@ Figures from the clean-clone CI run of commit 5e721c8 (2026-12-25), signoff run 
 | offset shift in test mode (mV) | extracted block | <= 0.1 | 0.008 | 0.038 | 0.037 |
 | input leak in test mode (mV) | extracted block | <= 0.1 | 0.000 | 0.000 | 0.000 |
 | power at 1.2 V and 27 C (uW) | extracted core | <= 18 | 7.93 |  |  |
+
+Inside the macro one side's held sample falls below 80 dB at ss_cold, from a second harmonic common to both sides, which the differential charge that integrator 1 takes does not carry.
 
 Untrimmed and trimmed offsets (mV, the worst of seven conditions) and the trim code of each mismatch seed:
 
