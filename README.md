@@ -173,11 +173,14 @@ on the machine, took 92 minutes of wall time and 703 minutes of CPU on 8 cores, 
 PASS for integrator1, kumsid and sampler. That is inside CI's 120 minutes but 2 minutes over the 90
 minutes that CI is kept to, and a machine with fewer cores would take it past 120. The 48 trim runs
 of the 16 mismatch seeds and the 15 density runs of 20 to 27 minutes each take most of it. The
-clean-clone CI run of commit 100a112 took 104 minutes (774 minutes of CPU).
+clean-clone CI run of commit 100a112 took 104 minutes (774 minutes of CPU). The clean-clone CI run
+of commit 9036128 (2026-12-25), which changed only documents and the table generator, took 96
+minutes and 731 minutes of CPU, ended on SIGNOFF PASS for the same three, and gave every one of the
+895 recorded figures as the run of 5e721c8 did.
 The tries that brought the density run to its present
 time, and those that lost decisions and were reverted, are in doc/design_notes.rst (Run time of
 the density run); the circuit has 294 MOS devices against the 200 planned. The commits after
-5e721c8 change only documents and the record of that run.
+5e721c8 change only documents, the table generator and the record of that run.
 
 ## Set-up and use
 
