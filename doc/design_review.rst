@@ -348,8 +348,9 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
      - CPU minutes recorded beside wall time in the README. The model bench runs in CI (about
        2 minutes a corner); the tone and mismatch runs are make targets outside CI.
      - CI's recorded time in the README. The clean-clone CI run of commit 5e721c8 took 92 minutes
-       and 703 CPU minutes (commit 100a112: 104 and 774; commit 9036128: 96 and 731), still over
-       the 90 minutes aimed at, so this is not met.
+       and 703 CPU minutes (commit 100a112: 104 and 774; commit 9036128: 96 and 731), over the
+       90 minutes aimed at; that of commit aeb91d5 took 87 minutes and 665 CPU minutes. Met by the
+       last run only, with 3 minutes of margin, so this stays open.
    * - W11
      - ngspice draws mismatch in netlist order, and the macro had the clock generator first, so a
        trim code read on a seed belonged to another sample of integrator 1 than the whole

@@ -168,6 +168,13 @@ Three longer runs outside CI show on transistors what the rows cannot:
 
 ## Run time
 
+The last clean-clone CI run, of commit aeb91d5 (2026-12-25), with ../shared beside the clone so that
+signoff compared the locked limits, an empty HOME and nothing else running on the machine, took
+87 minutes of wall time and 665 minutes of CPU (user and system) on 8 cores by /usr/bin/time, and
+ended on SIGNOFF PASS for integrator1, kumsid and sampler, with every one of the 895 recorded
+figures as in the record of 5e721c8. The three runs below took 92 to 104 minutes, so the 90 minutes
+that CI is kept to are met by this run with 3 minutes of margin, not by every run.
+
 The clean-clone CI run of commit 5e721c8 (2026-12-25), with an empty HOME and nothing else running
 on the machine, took 92 minutes of wall time and 703 minutes of CPU on 8 cores, and ended on SIGNOFF
 PASS for integrator1, kumsid and sampler. That is inside CI's 120 minutes but 2 minutes over the 90
@@ -175,8 +182,8 @@ minutes that CI is kept to, and a machine with fewer cores would take it past 12
 of the 16 mismatch seeds and the 15 density runs of 20 to 27 minutes each take most of it. The
 clean-clone CI run of commit 100a112 took 104 minutes (774 minutes of CPU). The clean-clone CI run
 of commit 9036128 (2026-12-25), which changed only documents and the table generator, took 96
-minutes and 731 minutes of CPU, ended on SIGNOFF PASS for the same three, and gave every one of the
-895 recorded figures as the run of 5e721c8 did.
+minutes and 731 minutes of CPU by .ci/run's own counters, with no ../shared beside the clone, so
+the lock was not compared there; it ended on SIGNOFF PASS for the same three.
 The tries that brought the density run to its present
 time, and those that lost decisions and were reverted, are in doc/design_notes.rst (Run time of
 the density run); the circuit has 294 MOS devices against the 200 planned. The commits after
