@@ -277,6 +277,29 @@ Run time of the density run (open)
    at once are slower than one alone (15.6 minutes at tt above), most likely from the shared memory
    and caches, which was not measured.
 
+Density run past its time-out
+   The CI run of commit e2f3c45 failed the spec check of kumsid after 5975 s; the part of its output
+   that was kept does not name the item. A clean-clone .ci/run of the same commit on 2026-12-26,
+   eight runs at a time on 8 cores, passed in 5682 s with all 895 recorded figures equal to the
+   record, so the circuit and benches give the same figures run to run. The slowest density run
+   there, ss_cold at +0.6 of full scale, took 2219 s against the 40 minutes (2400 s) that signoff
+   allowed a density run: 19 of its segment runs stopped with "timestep too small" (see above) and
+   one lost a decision, and each ran again from the segment start, against 7 to 14 stops in the
+   other ss_cold runs (23 to 27 minutes) and at most one at tt and ff_hot (18 to 21 minutes).
+   Every other bench took at most 21% of its time-out (trim 9.4 of 45 minutes, power 6.6 of 60).
+   The failed CI run was 5% slower as a whole, and one run beside different neighbours can lose
+   more than the 8% left, so that density run most likely passed its time-out, which fails the
+   row. The run bounds its own work by count, 37 segments each with a fixed list of tries, so the
+   density time-out is now 75 minutes, twice the slowest run, and guards against a hung ngspice
+   only.
+
+   One try at the cause, on one segment that stopped in that run (segment 8, 125 ns after P1 rose,
+   the steps doubling from 1.6 to 25 ns before the stop): with a 20 ns step limit in place of
+   50 ns it ran through in 51 s, one thread, where the 50 ns run took 37 s to its stop at 89% of
+   the segment, so about 22% slower for the same simulated time. A step limit moved the stops
+   elsewhere in the tries of the note above, and this one segment does not show otherwise, so it
+   was not adopted.
+
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale
    read 1.37% of full scale, with one decision lost: the comparator decided -50.6 mV in the last

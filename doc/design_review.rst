@@ -349,8 +349,10 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
        2 minutes a corner); the tone and mismatch runs are make targets outside CI.
      - CI's recorded time in the README. The clean-clone CI run of commit 5e721c8 took 92 minutes
        and 703 CPU minutes (commit 100a112: 104 and 774; commit 9036128: 96 and 731), over the
-       90 minutes aimed at; that of commit aeb91d5 took 87 minutes and 665 CPU minutes. Met by the
-       last run only, with 3 minutes of margin, so this stays open.
+       90 minutes aimed at; that of commit aeb91d5 took 87 minutes and 665 CPU minutes, and that
+       of e2f3c45 95 and 714, after CI failed on it, most likely with a density run past its
+       40-minute time-out (design notes, Density run past its time-out). Met in one run of five,
+       so this stays open.
    * - W11
      - ngspice draws mismatch in netlist order, and the macro had the clock generator first, so a
        trim code read on a seed belonged to another sample of integrator 1 than the whole

@@ -168,7 +168,13 @@ Three longer runs outside CI show on transistors what the rows cannot:
 
 ## Run time
 
-The last clean-clone CI run, of commit aeb91d5 (2026-12-25), with ../shared beside the clone so that
+A density run may take 75 minutes before signoff stops it. The CI run of commit e2f3c45 failed the
+spec check after 5975 s, most likely with its slowest density run past the 40 minutes allowed
+then; a clean-clone run of the same commit on 2026-12-26 passed in 95 minutes of wall time and
+714 minutes of CPU, with that run at 37 minutes (doc/design_notes.rst, Density run past its
+time-out).
+
+The clean-clone CI run of commit aeb91d5 (2026-12-25), with ../shared beside the clone so that
 signoff compared the locked limits, an empty HOME and nothing else running on the machine, took
 87 minutes of wall time and 665 minutes of CPU (user and system) on 8 cores by /usr/bin/time, and
 ended on SIGNOFF PASS for integrator1, kumsid and sampler, with every one of the 895 recorded
@@ -187,7 +193,8 @@ the lock was not compared there; it ended on SIGNOFF PASS for the same three.
 The tries that brought the density run to its present
 time, and those that lost decisions and were reverted, are in doc/design_notes.rst (Run time of
 the density run); the circuit has 294 MOS devices against the 200 planned. The commits after
-5e721c8 change only documents, the table generator and the record of that run.
+5e721c8 change only documents, the table generator, the record of that run and the density
+time-out.
 
 ## Set-up and use
 
