@@ -290,8 +290,11 @@ Density run past its time-out
    The failed CI run was 5% slower as a whole, and one run beside different neighbours can lose
    more than the 8% left, so that density run most likely passed its time-out, which fails the
    row. The run bounds its own work by count, 37 segments each with a fixed list of tries, so the
-   density time-out is now 75 minutes, twice the slowest run, and guards against a hung ngspice
-   only.
+   density time-out is now 75 minutes, twice that run, and guards against a hung ngspice only. A
+   clean-clone .ci/run of commit 2e06ec5, which made that change, passed with the same 895
+   figures, but the machine ran slower: 919 CPU minutes against 714 for the same work, 122
+   minutes of wall time, and the same density run took 3194 s (53 minutes), which the old
+   time-out would have failed.
 
    One try at the cause, on one segment that stopped in that run (segment 8, 125 ns after P1 rose,
    the steps doubling from 1.6 to 25 ns before the stop): with a 20 ns step limit in place of

@@ -351,8 +351,9 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
        and 703 CPU minutes (commit 100a112: 104 and 774; commit 9036128: 96 and 731), over the
        90 minutes aimed at; that of commit aeb91d5 took 87 minutes and 665 CPU minutes, and that
        of e2f3c45 95 and 714, after CI failed on it, most likely with a density run past its
-       40-minute time-out (design notes, Density run past its time-out). Met in one run of five,
-       so this stays open.
+       40-minute time-out (design notes, Density run past its time-out); that of 2e06ec5, the
+       same work on a slower machine, 122 and 919, past CI's 120. Met in one run of six, so this
+       stays open.
    * - W11
      - ngspice draws mismatch in netlist order, and the macro had the clock generator first, so a
        trim code read on a seed belonged to another sample of integrator 1 than the whole

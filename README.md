@@ -170,9 +170,20 @@ Three longer runs outside CI show on transistors what the rows cannot:
 
 A density run may take 75 minutes before signoff stops it. The CI run of commit e2f3c45 failed the
 spec check after 5975 s, most likely with its slowest density run past the 40 minutes allowed
-then; a clean-clone run of the same commit on 2026-12-26 passed in 95 minutes of wall time and
-714 minutes of CPU, with that run at 37 minutes (doc/design_notes.rst, Density run past its
-time-out).
+then (doc/design_notes.rst, Density run past its time-out). Two clean-clone runs on 2026-12-26,
+each with ../shared beside the clone, an empty HOME and nothing else running, ended on SIGNOFF
+PASS for integrator1, kumsid and sampler with all 895 recorded figures equal to the record of
+5e721c8:
+
+- e2f3c45: 95 minutes of wall time and 714 minutes of CPU (user and system, by /usr/bin/time),
+  the slowest density run 37 minutes;
+- 2e06ec5, with the density time-out at 75 minutes: 122 minutes of wall time and 919 minutes of
+  CPU, the slowest density run 53 minutes, which the old time-out would have failed.
+
+The second run did the same work with 29% more CPU time, so the machine itself ran slower. At that
+speed .ci/run runs past CI's 120 minutes and does not land, and the 90 minutes that CI is kept to are
+missed in either run. Only less simulation per run brings it back: the 48 trim runs and 15
+density runs that the locked rows need take most of it.
 
 The clean-clone CI run of commit aeb91d5 (2026-12-25), with ../shared beside the clone so that
 signoff compared the locked limits, an empty HOME and nothing else running on the machine, took
