@@ -12,11 +12,19 @@ from kumsid import model, offset, parameters, search, sim, trim  # noqa: E402
 # last, furthest from the start-up.
 SWEEP = [(27, 1.2, code, "probe") for code in offset.sweep_order()]
 MIDDLE = [(27, 1.2, 15), (27, 1.2, 16), (27, 1.2, 16, "again"), (27, 1.2, 15, "again")]
-# Each held condition starts from its own ramp, and at ss_cold x1 still carried 0.1 to 0.3 mV of
-# start-up tail in its first window after 20 cycles, so that window is read and left out.
+# Each held condition starts from its own ramp. The common mode of x1 then settles through the
+# switched-capacitor feedback by a fifth or less of its error a cycle, slowest at 0 C at ss, and the
+# part of it that the readings take leaves a tail on the offset. Over 51 held transients at ss_cold
+# (seeds 1 to 13, read to 50 cycles after the clock starts), the window 26 cycles after the start
+# read up to 0.30 mV above the one at 50 cycles (0 C and 1.08 V, seed 1), the window at 38 cycles up
+# to 0.043 mV. So the windows before the one at 38 cycles are read and left out, and the change over
+# the last six cycles is printed as settling_*_mv. These transients take the larger time step
+# (offset.COARSE_STEP), which pays for most of the longer settling.
+SETTLING_WINDOWS = 3
 HELD = [(27, 1.08), (27, 1.32), (0, 1.2), (85, 1.2), (0, 1.08), (85, 1.32)]
 POINTS = [*SWEEP, (27, 1.2, 0), (27, 1.2, 31), *MIDDLE,
-          *[point for temp, vdd in HELD for point in ((temp, vdd, 16, "settling"), (temp, vdd, 16))]]
+          *[point for temp, vdd in HELD
+            for point in (*[(temp, vdd, 16, f"settling{k}") for k in range(SETTLING_WINDOWS)], (temp, vdd, 16))]]
 CONDITIONS = [(temp, vdd) for temp, vdd, code, *label in POINTS if code == 16 and not label]
 
 
@@ -28,7 +36,7 @@ def main():
     # The clock generator is replaced by bench phases here, which runs three times faster; its own
     # timing moves an offset by about 0.1 mV, which the density bench's readings keep.
     found = offset.readings(POINTS, name="trim", probes=["v(vt)"], clocks=False, pattern=2,
-                            options=offset.BENCH_OPTIONS)
+                            options=offset.BENCH_OPTIONS, coarse=HELD)
 
     # UNTRIMMED OFFSET
     # Codes 15 and 16 trim by equal and opposite half steps. The step is a ratio of capacitors and of
@@ -41,6 +49,9 @@ def main():
                  for temp, vdd in CONDITIONS}
     for condition, value in untrimmed.items():
         print(f"untrimmed_{label(*condition)}_mv = {value * 1e3:.4f}")
+    last = f"settling{SETTLING_WINDOWS - 1}"
+    for temp, vdd in HELD:
+        print(f"settling_{label(temp, vdd)}_mv = {(found[(temp, vdd, 16)] - found[(temp, vdd, 16, last)]) * 1e3:.4f}")
     print(f"untrimmed_mv = {max(abs(value) for value in untrimmed.values()) * 1e3:.4f}")
 
     # TRIM STEPS

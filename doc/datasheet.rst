@@ -134,7 +134,9 @@ The offset, trim and test-mode rows read the drift of integrator 1 with both sam
 the trim DAC and bias (schematics). The offset rows take each seed at seven conditions (27 C at
 1.08, 1.2 and 1.32 V, 0 C and 85 C at 1.2 V, 0 C at 1.08 V and 85 C at 1.32 V). The trim code is found at 27 C and 1.2 V by the trim search run on the model, which
 carries the seed's measured offset, its trim levels and the input-referred share of its comparator
-offset, and that code is then held at the other six conditions.
+offset, and that code is then held at the other six conditions. Each of those six is read in a transient
+of its own from the supply ramp, 38 cycles after the clock starts, when the common mode of integrator
+1 has settled: over 13 seeds at ss_cold that reading lay at most 0.043 mV from one 12 cycles later.
 
 Spectrum and SNDR of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

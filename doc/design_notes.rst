@@ -303,6 +303,31 @@ Density run past its time-out
    elsewhere in the tries of the note above, and this one segment does not show otherwise, so it
    was not adopted.
 
+Stops traced to NaN from the OSDI models
+   A diagnostic library, loaded into ngspice for these runs only and not part of the project,
+   wrapped the evaluation of each OSDI model and reported the first instance whose residuals
+   turned non-finite while its terminal voltages were finite. Two stopped segments of the density
+   run at ss_cold and +0.6 of full scale (2026-12-26): in the first segment, during the supply
+   ramp at 0.62 V, the StrongARM PMOS devices of the comparator returned NaN with their drains at
+   10^6 to 10^8 V and the clock at -1940 V; in the second, 10 us later, the stacked PMOS pair
+   below P1U in the clock generator did, with the stack node at 1.6e9 V. So a Newton iterate ran
+   far off, PSP 103 gave NaN there, and ngspice evaluates an OSDI device at the last iterate, not at
+   a prediction from the accepted points as its own MOS models do, so every retry at a smaller
+   step starts from the NaN and the run stops with "timestep too small" at whichever node comes
+   first in its list (vrefp). The iterate that runs off depends on the exact step history, which is
+   why a nudged reltol goes through. No option of ngspice limits the Newton step of an OSDI
+   device, so the cause stays; what changed is the cost of a stop. A stopped segment was tried
+   again at reltol 9e-4 and 7e-4, then at chgtol 1e-17 (about twice the time) and then with
+   backward Euler (four to seven times): in that run segment 7 stopped in four tries and its fifth,
+   with backward Euler, took about 7 minutes, and the first segment took 202 s with backward Euler
+   against 45 s at chgtol 1e-17 and reltol 9e-4. Now five reltol nudges (9e-4, 8e-4, 9.5e-4, 8.5e-4,
+   7e-4) come first, the first segment has two nudges of its own at chgtol 1e-17, and each options
+   line is tried once, since the same deck at the same options stops at the same instant. The
+   density run at ss_cold and +0.6 of full scale (`signoff sim`, one thread, beside seven to ten
+   other runs) then took 26 CPU minutes against 42 before, with 14 stops against 19, each through
+   at a nudged reltol, and the same density error (0.1196%), model gap (0.0244%) and no lost
+   decision.
+
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale
    read 1.37% of full scale, with one decision lost: the comparator decided -50.6 mV in the last
@@ -338,6 +363,23 @@ Test-mode shift read at two solver settings
    again at that line (offset.alike, pytest cases in tests/test_trim.py). The trim bench's readings
    of codes 15 and 16 lie in one transient and were already read alike. After the change of the
    middle trim step below, `signoff sim ... testmode --corner ff_hot` read 0.064 mV with no stop.
+
+Held offsets read before the common mode settled
+   The trim bench reads the untrimmed offset at each held supply and temperature in a transient of
+   its own, from the ramp, and read it in the window 26 cycles after the clock started. The common
+   mode of x1 settles through the switched-capacitor feedback by a fifth of its error a cycle or
+   less (slowest at 0 C at ss), and part of it reaches the differential reading, so those readings
+   still carried a start-up tail. Read out to 50 cycles with a 50 ns step limit (seeds 1 to 13 at
+   ss_cold, 51 held transients, 2026-12-26), the window at 26 cycles sat 0.005 to 0.30 mV above the
+   one at 50, always above, largest at 0 C (0.30 mV at 1.08 V, seed 1; 0.28 mV, seed 4); the window
+   at 38 cycles sat at most 0.043 mV from it. The trimmed offset of those seeds with the readings at
+   50 cycles: 0.085 to 0.446 mV, where the record of 5e721c8 read 0.148 to 0.759 mV with the early
+   readings (seed 12, 0.759 mV there, read 0.338 mV). The held readings are now taken 38 cycles
+   after the clock starts, two windows before being read and left out, and the bench prints the
+   change over the last six cycles (settling_*_mv) beside each. The held transients now take a
+   50 ns step limit in place of 20 ns, which moved their readings by 2 to 4 uV (seed 1, ss_cold)
+   and ran 25 to 32% faster, so the longer transients cost about what the short ones did. The
+   readings at 27 C and 1.2 V, whose differences give the trim steps, keep 20 ns.
 
 Trim DAC
 --------

@@ -387,3 +387,11 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
      - minor
      - Both stated in the datasheet and README.
      - Nothing runs on documents.
+   * - W15
+     - The trim bench read each held supply and temperature 26 cycles after the clock started,
+       before the common mode of x1 had settled: at ss_cold those readings sat up to 0.30 mV
+       above settled ones.
+     - serious
+     - Read 38 cycles after the start, the tail printed beside each (design notes, Held offsets
+       read before the common mode settled).
+     - The trim bench in CI, which prints settling_*_mv for each held condition.

@@ -73,6 +73,18 @@ BENCH_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
 # at ff_hot, to 0.8002 mV in one, against 0.8 mV.
 MAX_STEP = "20n"
 
+# Largest time step of a transient whose readings are compared with a limit one by one, not
+# differenced against each other to microvolts: at ss_cold and seed 1 the offsets read at 27 C and
+# 1.08 V and at 85 C and 1.32 V moved by 4 and 2 uV against 20 ns, and each transient ran 25 to 32%
+# faster.
+COARSE_STEP = "50n"
+
+
+def max_step(condition, coarse=()):
+    """The largest time step of the transient at `condition` (temp, vdd): COARSE_STEP where it is
+    listed in `coarse`, else MAX_STEP."""
+    return COARSE_STEP if tuple(condition) in {tuple(entry) for entry in coarse} else MAX_STEP
+
 # Later tries after a stop, tighter each time, skipping the options a run started with. The stops
 # ("timestep too small" at vrefp, a few ns after P1 rises) came in 5 of 15 trim runs of a CI run.
 # They hang on the exact step history: a transient that stopped at the same instant each time it ran
@@ -162,7 +174,7 @@ def readings(points, **settings):
 
 
 def readings_with_options(points, name="offset", vin_fs=0.0, test=0, minutes=30, probes=(), clocks=True,
-                          pattern=PATTERN, options=None):
+                          pattern=PATTERN, options=None, coarse=()):
     """{point: value} for each point: the input-referred offset in volts for a reading (temp, vdd,
     code), and the list of probe values for a probe point (temp, vdd, code, "probe"); and
     {point: the options line that its transient reached its stop with}.
@@ -172,7 +184,8 @@ def readings_with_options(points, name="offset", vin_fs=0.0, test=0, minutes=30,
     left x1 drifting by 0.5 to 1 mV (input-referred) for many cycles, so each supply has its own.
     Every transient runs in one ngspice run through alterparam and reset, so that a mismatch sample
     is drawn once for every reading. Probes are read at the end of P2, 0.72 of a cycle after their
-    code is set, when both trim capacitors have had a whole phase on the tree's output."""
+    code is set, when both trim capacitors have had a whole phase on the tree's output. The
+    transients of the conditions in `coarse` take the larger time step (max_step)."""
     header, netlist, folder = sim.environment()
     conditions = list(dict.fromkeys(point[:2] for point in points))
     groups = [[point for point in points if point[:2] == condition] for condition in conditions]
@@ -204,7 +217,7 @@ def readings_with_options(points, name="offset", vin_fs=0.0, test=0, minutes=30,
     blocks = []
     for (temp, setting, stop), (_, _, stem) in zip(values, plans):
         blocks.append([f"alterparam {key}={value:.9g}" for key, value in setting.items()]
-                      + ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 {MAX_STEP}",
+                      + ["reset", f"option temp={temp}", f"tran 10n {stop:.6e} 0 {max_step((temp, setting['vdd']), coarse)}",
                          f"wrdata {stem}.txt {listed}", "destroy all"])
     first = next(line for line in text if line.startswith(".options"))
     files = [Path(folder) / f"{stem}.txt" for _, _, stem in plans]

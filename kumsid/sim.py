@@ -28,16 +28,28 @@ def environment():
 # through the event. chgtol = 1e-17 C everywhere held every latch as well, at over twice the run time.
 # reltol 2e-3 with trtol 10 took 26% less time on an 8-cycle segment at tt with the same decisions,
 # but over a whole run it lost decisions of 8 to 64 mV in 7 of 36 segments, and the reruns took back
-# the time saved. A stop ("timestep too small") hangs on the exact step history, so the first try
-# after one is the same step control with reltol 10% tighter.
+# the time saved. A stop ("timestep too small") hangs on the exact step history, so the tries after one
+# are the same step control with reltol nudged tighter, which costs little, before the tight chgtol
+# (about twice the time) and backward Euler (four to seven times). With only two nudges, segments at
+# ss_cold reached backward Euler, and one first segment took 202 s there against 45 s at a nudged
+# reltol.
+# The stops come from the OSDI models: a Newton iterate far off (10^8 V on comparator and clock
+# generator nodes) gives NaN in PSP, and since an OSDI device is evaluated at the last iterate, not at
+# a prediction from the accepted points, every retry at a smaller step starts from the NaN.
+TIGHT_OPTIONS = [".options method=gear reltol=1e-3 chgtol=1e-17 rshunt=1e12",
+                 ".options method=gear reltol=9e-4 chgtol=1e-17 rshunt=1e12",
+                 ".options method=gear reltol=8e-4 chgtol=1e-17 rshunt=1e12",
+                 ".options method=gear maxord=1 reltol=1e-3 chgtol=1e-17 rshunt=1e12"]
 OPTIONS = [".options method=gear reltol=1e-3 rshunt=1e12",
            ".options method=gear reltol=9e-4 rshunt=1e12",
+           ".options method=gear reltol=8e-4 rshunt=1e12",
+           ".options method=gear reltol=9.5e-4 rshunt=1e12",
+           ".options method=gear reltol=8.5e-4 rshunt=1e12",
            ".options method=gear reltol=7e-4 rshunt=1e12",
-           ".options method=gear reltol=1e-3 chgtol=1e-17 rshunt=1e12",
-           ".options method=gear maxord=1 reltol=1e-3 chgtol=1e-17 rshunt=1e12"]
+           *TIGHT_OPTIONS]
 
 # The first segment knows no event times yet, so it runs at the tight chgtol throughout.
-FIRST_OPTIONS = OPTIONS[3:]
+FIRST_OPTIONS = TIGHT_OPTIONS
 
 # Segments end 0.9 of a period after a rising clock edge, where CLK is low and both integrators have
 # settled long before.
@@ -120,7 +132,8 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
     times, columns = [], []
     for number, end in enumerate(ends):
         choices = OPTIONS if offsets is not None else FIRST_OPTIONS
-        count = tries or 2 * len(choices)
+        # each options line once: the same deck at the same options stops at the same instant
+        count = tries or len(choices)
         attempt, rerun = -1, ""
         while attempt < count - 1:
             attempt += 1
@@ -158,7 +171,7 @@ def transient(make_circuit, folder, name, stop, vectors, first_edge, settled, mi
                 # The message must not repeat ngspice's words, which signoff reads as a failed run.
                 print(f"{name}: segment {number} lost {lost} decisions at the default tolerance, so it runs "
                       f"again from {begin:.4e} s with '{FIRST_OPTIONS[0]}'", file=sys.stderr)
-                choices, attempt, count, rerun = FIRST_OPTIONS, -1, tries or 2 * len(FIRST_OPTIONS), "_tight"
+                choices, attempt, count, rerun = FIRST_OPTIONS, -1, tries or len(FIRST_OPTIONS), "_tight"
                 continue
             if not STOP.search(log):
                 raise SimulationError(f"{label}: the transient ended at {time[-1] + begin:.4e} s without a reason")

@@ -58,6 +58,16 @@ def test_probe_windows_take_one_cycle():
     assert starts == [6, 12, 13, 14] and end == 20
 
 
+def test_only_listed_conditions_take_the_coarse_step():
+    held = [(27, 1.08), (0, 1.2)]
+    assert offset.max_step((27, 1.08), held) == offset.COARSE_STEP == "50n"
+    assert offset.max_step([0, 1.2], held) == "50n"
+    # the condition the steps are read at, and a held one with temperature and supply swapped
+    assert offset.max_step((27, 1.2), held) == offset.MAX_STEP == "20n"
+    assert offset.max_step((1.2, 0), held) == "20n"
+    assert offset.max_step((27, 1.08)) == "20n"
+
+
 def test_first_tries_after_a_stop_nudge_reltol():
     tries = offset.fallback(".options method=gear reltol=1e-3 rshunt=1e12")
     assert tries[:4] == tuple(f".options method=gear reltol={value} rshunt=1e12"
