@@ -327,6 +327,9 @@ Stops traced to NaN from the OSDI models
    other runs) then took 26 CPU minutes against 42 before, with 14 stops against 19, each through
    at a nudged reltol, and the same density error (0.1196%), model gap (0.0244%) and no lost
    decision.
+   In the clean-clone CI run of commit 3f9faf5, eight runs at a time, the ss_cold density runs took
+   24 to 28 minutes with 7 to 15 stops each, and those at tt and ff_hot 17 to 22 minutes with at
+   most one.
 
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale
@@ -379,7 +382,11 @@ Held offsets read before the common mode settled
    change over the last six cycles (settling_*_mv) beside each. The held transients now take a
    50 ns step limit in place of 20 ns, which moved their readings by 2 to 4 uV (seed 1, ss_cold)
    and ran 25 to 32% faster, so the longer transients cost about what the short ones did. The
-   readings at 27 C and 1.2 V, whose differences give the trim steps, keep 20 ns.
+   readings at 27 C and 1.2 V, whose differences give the trim steps, keep 20 ns. In the
+   clean-clone CI run of commit 3f9faf5 the change over the last six cycles was at most 0.095 mV,
+   every one over 0.04 mV at 0 C at ss_cold (seeds 1, 4, 7, 12 and 13); seed 12 there read a
+   trimmed offset of 0.382 mV against 0.338 mV at 50 cycles. Over the 48 runs the trimmed offset
+   read 0.077 to 0.510 mV (worst tt, seed 7), against 0.075 to 0.759 mV in the record of 5e721c8.
 
 Trim DAC
 --------

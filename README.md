@@ -92,7 +92,7 @@ from the record of a clean-clone CI run by `make tables`.
 
 <!-- results table: made by tools/results_tables.py -->
 
-Figures from the clean-clone CI run of commit 5e721c8 (2026-12-25), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
+Figures from the clean-clone CI run of commit 3f9faf5 (2026-12-26), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
 
 | figure | from | required | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Figures from the clean-clone CI run of commit 5e721c8 (2026-12-25), signoff run 
 | noise at the input, kT/C and OTA 1 thermal (mV rms a cycle) | model, estimate |  | 0.205 | 0.186 | 0.238 |
 | density error, worst of 5 DC inputs (% of full scale) | extracted core | <= 1 | 0.107 | 0.120 | 0.132 |
 | decisions lost, density runs | extracted core | 0 | 0 | 0 | 0 |
-| model against transistors, density (% of full scale) | model, core | <= 1 | 0.037 | 0.037 | 0.049 |
+| model against transistors, density (% of full scale) | model, core | <= 1 | 0.037 | 0.024 | 0.049 |
 | start-up after the supply ramp (clock cycles) | extracted core | <= 32 | 16 | 18 | 18 |
 | sampler SFDR, one sampler alone on 1 pF, 0.3 V peak, DAC devices off (dB) | extracted block | >= 80 | 101.7 | 85.6 | 110.6 |
 | largest voltage across a sampler device (V) | extracted block | <= 1.6 | 1.460 | 1.490 | 1.424 |
@@ -115,8 +115,8 @@ Figures from the clean-clone CI run of commit 5e721c8 (2026-12-25), signoff run 
 | comparator resolve time for 10 uV (ns) | schematic | <= 20 | 1.57 | 3.01 | 1.09 |
 | comparator gap, P1A falling to P2 rising (ns) | schematic | >= 30 | 52.8 | 74.3 | 43.2 |
 | clock non-overlap (ns) | schematic | >= 1 | 2.41 | 3.49 | 1.63 |
-| untrimmed offset, worst of 16 seeds (mV) | extracted block | <= 12 | 1.419 | 1.384 | 1.465 |
-| trimmed offset, worst of 16 seeds (mV) | block, model | <= 1 | 0.495 | 0.759 | 0.381 |
+| untrimmed offset, worst of 16 seeds (mV) | extracted block | <= 12 | 1.441 | 1.431 | 1.476 |
+| trimmed offset, worst of 16 seeds (mV) | block, model | <= 1 | 0.510 | 0.475 | 0.389 |
 | trim step, largest of 31, worst seed (mV) | extracted block | <= 0.8 | 0.7912 | 0.7901 | 0.7922 |
 | trim step, smallest of 31, worst seed (mV) | extracted block | > 0 | 0.7737 | 0.7743 | 0.7785 |
 | trim span from the middle code, smaller end (mV) | extracted block | >= 12 | 12.128 | 12.100 | 12.150 |
@@ -130,22 +130,22 @@ Untrimmed and trimmed offsets (mV, the worst of seven conditions) and the trim c
 
 | seed | untrimmed tt | untrimmed ss_cold | untrimmed ff_hot | trimmed tt | trimmed ss_cold | trimmed ff_hot | code tt | code ss_cold | code ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.237 | 1.152 | 1.302 | 0.083 | 0.292 | 0.145 | 17 | 17 | 17 |
-| 2 | 0.687 | 0.664 | 0.717 | 0.320 | 0.305 | 0.331 | 16 | 16 | 16 |
-| 3 | 0.248 | 0.284 | 0.247 | 0.187 | 0.148 | 0.198 | 15 | 15 | 15 |
-| 4 | 1.060 | 1.011 | 1.093 | 0.169 | 0.449 | 0.144 | 17 | 17 | 17 |
-| 5 | 0.223 | 0.282 | 0.204 | 0.351 | 0.308 | 0.380 | 15 | 15 | 15 |
-| 6 | 1.419 | 1.384 | 1.465 | 0.216 | 0.182 | 0.245 | 17 | 17 | 17 |
-| 7 | 0.102 | 0.283 | 0.141 | 0.495 | 0.425 | 0.381 | 15 | 15 | 16 |
-| 8 | 1.241 | 1.343 | 1.246 | 0.093 | 0.192 | 0.086 | 14 | 14 | 14 |
-| 9 | 0.292 | 0.272 | 0.324 | 0.224 | 0.394 | 0.187 | 16 | 16 | 16 |
-| 10 | 0.536 | 0.633 | 0.535 | 0.139 | 0.247 | 0.120 | 15 | 15 | 15 |
-| 11 | 0.736 | 0.704 | 0.761 | 0.321 | 0.279 | 0.331 | 16 | 16 | 16 |
-| 12 | 0.766 | 1.159 | 0.747 | 0.374 | 0.759 | 0.339 | 15 | 15 | 15 |
-| 13 | 0.717 | 0.854 | 0.726 | 0.349 | 0.479 | 0.332 | 15 | 15 | 15 |
-| 14 | 0.966 | 0.946 | 0.994 | 0.464 | 0.465 | 0.369 | 16 | 16 | 17 |
-| 15 | 1.166 | 1.231 | 1.170 | 0.136 | 0.105 | 0.162 | 14 | 14 | 14 |
-| 16 | 0.475 | 0.555 | 0.484 | 0.075 | 0.120 | 0.090 | 15 | 15 | 15 |
+| 1 | 1.247 | 1.198 | 1.300 | 0.093 | 0.077 | 0.142 | 17 | 17 | 17 |
+| 2 | 0.697 | 0.678 | 0.736 | 0.330 | 0.318 | 0.349 | 16 | 16 | 16 |
+| 3 | 0.239 | 0.252 | 0.238 | 0.195 | 0.176 | 0.214 | 15 | 15 | 15 |
+| 4 | 1.066 | 1.036 | 1.102 | 0.169 | 0.160 | 0.144 | 17 | 17 | 17 |
+| 5 | 0.195 | 0.208 | 0.184 | 0.363 | 0.319 | 0.389 | 15 | 15 | 15 |
+| 6 | 1.441 | 1.431 | 1.476 | 0.237 | 0.228 | 0.256 | 17 | 17 | 17 |
+| 7 | 0.117 | 0.088 | 0.141 | 0.510 | 0.445 | 0.348 | 15 | 15 | 16 |
+| 8 | 1.196 | 1.193 | 1.217 | 0.114 | 0.127 | 0.091 | 14 | 14 | 14 |
+| 9 | 0.317 | 0.284 | 0.332 | 0.215 | 0.215 | 0.187 | 16 | 16 | 16 |
+| 10 | 0.518 | 0.535 | 0.526 | 0.121 | 0.149 | 0.111 | 15 | 15 | 15 |
+| 11 | 0.753 | 0.739 | 0.764 | 0.338 | 0.313 | 0.334 | 16 | 16 | 16 |
+| 12 | 0.734 | 0.782 | 0.745 | 0.341 | 0.382 | 0.337 | 15 | 15 | 15 |
+| 13 | 0.717 | 0.705 | 0.726 | 0.349 | 0.330 | 0.332 | 15 | 15 | 15 |
+| 14 | 0.980 | 0.956 | 1.003 | 0.477 | 0.475 | 0.369 | 16 | 16 | 17 |
+| 15 | 1.129 | 1.150 | 1.128 | 0.153 | 0.120 | 0.180 | 14 | 14 | 14 |
+| 16 | 0.474 | 0.475 | 0.484 | 0.096 | 0.081 | 0.110 | 15 | 15 | 15 |
 <!-- end of results table -->
 
 The comparator offset of each seed, read in a deck of its own, reaches the modulator input through
@@ -168,44 +168,40 @@ Three longer runs outside CI show on transistors what the rows cannot:
 
 ## Run time
 
-A density run may take 75 minutes before signoff stops it. The CI run of commit e2f3c45 failed the
-spec check after 5975 s, most likely with its slowest density run past the 40 minutes allowed
-then (doc/design_notes.rst, Density run past its time-out). Two clean-clone runs on 2026-12-26,
-each with ../shared beside the clone, an empty HOME and nothing else running, ended on SIGNOFF
-PASS for integrator1, kumsid and sampler with all 895 recorded figures equal to the record of
-5e721c8:
+The clean-clone CI run of commit 3f9faf5 (2026-12-26), with ../shared beside the clone so that
+signoff compared the locked limits, an empty HOME and nothing else running on the machine, took 94
+minutes of wall time and 710 minutes of CPU (user and system, by /usr/bin/time) on 8 cores, and
+ended on SIGNOFF PASS for integrator1, kumsid and sampler. The 15 density runs took 17 to 28 minutes
+each (321 minutes in all), the 48 trim runs 6 to 10 minutes (343 in all), and everything else about
+45 minutes. That is 4 minutes over the 90 minutes that CI is kept to, and a machine with fewer cores
+or a slower one takes it towards CI's 120.
 
-- e2f3c45: 95 minutes of wall time and 714 minutes of CPU (user and system, by /usr/bin/time),
-  the slowest density run 37 minutes;
-- 2e06ec5, with the density time-out at 75 minutes: 122 minutes of wall time and 919 minutes of
-  CPU, the slowest density run 53 minutes, which the old time-out would have failed.
+Commit 3f9faf5 changed the work of a run in two places. A stopped segment of a whole-circuit
+transient is now tried again at nudged reltol before the slow options (design notes, Stops traced to
+NaN from the OSDI models), so the slowest density run, ss_cold at +0.6 of full scale, took 24
+minutes against 37 and 53 minutes in the two runs before. The trim bench now reads each held supply
+and temperature 12 cycles later, once the common mode of integrator 1 has settled (design notes,
+Held offsets read before the common mode settled), with a 50 ns step limit that pays for most of
+it. Together they left the CPU time where it was; the offsets changed as the results table shows,
+and no other figure but one density run (ss_cold, -0.6 of full scale, 0.0098% against 0.0024% of
+full scale) moved.
 
-The second run did the same work with 29% more CPU time, so the machine itself ran slower. At that
-speed .ci/run runs past CI's 120 minutes and does not land, and the 90 minutes that CI is kept to are
-missed in either run. Only less simulation per run brings it back: the 48 trim runs and 15
-density runs that the locked rows need take most of it.
+The CI run of commit ef0b60b did not finish within CI's 120 minutes, and that of commit e2f3c45
+failed the spec check of kumsid after 5975 s, most likely with its slowest density run past the 40
+minutes then allowed (design notes, Density run past its time-out); a density run may now take 75
+minutes. Clean-clone runs of the same work before 3f9faf5, each ending on SIGNOFF PASS for the three
+configurations:
 
-The clean-clone CI run of commit aeb91d5 (2026-12-25), with ../shared beside the clone so that
-signoff compared the locked limits, an empty HOME and nothing else running on the machine, took
-87 minutes of wall time and 665 minutes of CPU (user and system) on 8 cores by /usr/bin/time, and
-ended on SIGNOFF PASS for integrator1, kumsid and sampler, with every one of the 895 recorded
-figures as in the record of 5e721c8. The three runs below took 92 to 104 minutes, so the 90 minutes
-that CI is kept to are met by this run with 3 minutes of margin, not by every run.
+- 5e721c8 (2026-12-25): 92 minutes of wall time and 703 of CPU;
+- aeb91d5 (2026-12-25): 87 minutes and 665;
+- e2f3c45 (2026-12-26): 95 minutes and 714, the slowest density run 37 minutes;
+- 2e06ec5 (2026-12-26): 122 minutes and 919, the same work on a slower machine, the slowest density
+  run 53 minutes.
 
-The clean-clone CI run of commit 5e721c8 (2026-12-25), with an empty HOME and nothing else running
-on the machine, took 92 minutes of wall time and 703 minutes of CPU on 8 cores, and ended on SIGNOFF
-PASS for integrator1, kumsid and sampler. That is inside CI's 120 minutes but 2 minutes over the 90
-minutes that CI is kept to, and a machine with fewer cores would take it past 120. The 48 trim runs
-of the 16 mismatch seeds and the 15 density runs of 20 to 27 minutes each take most of it. The
-clean-clone CI run of commit 100a112 took 104 minutes (774 minutes of CPU). The clean-clone CI run
-of commit 9036128 (2026-12-25), which changed only documents and the table generator, took 96
-minutes and 731 minutes of CPU by .ci/run's own counters, with no ../shared beside the clone, so
-the lock was not compared there; it ended on SIGNOFF PASS for the same three.
-The tries that brought the density run to its present
-time, and those that lost decisions and were reverted, are in doc/design_notes.rst (Run time of
-the density run); the circuit has 294 MOS devices against the 200 planned. The commits after
-5e721c8 change only documents, the table generator, the record of that run and the density
-time-out.
+The circuit has 294 MOS devices against the 200 planned, and the tries that brought the density run
+to its present time, and those that lost decisions and were reverted, are in doc/design_notes.rst
+(Run time of the density run). The 48 trim runs of the 16 mismatch seeds and the 15 density runs
+that the locked rows need take nine tenths of the CPU time.
 
 ## Set-up and use
 
