@@ -136,7 +136,8 @@ the trim DAC and bias (schematics). The offset rows take each seed at seven cond
 carries the seed's measured offset, its trim levels and the input-referred share of its comparator
 offset, and that code is then held at the other six conditions. Each of those six is read in a transient
 of its own from the supply ramp, 38 cycles after the clock starts, when the common mode of integrator
-1 has settled: over 13 seeds at ss_cold that reading lay at most 0.043 mV from one 12 cycles later.
+1 has settled: in 51 held transients of 13 seeds at ss_cold that reading lay at most 0.043 mV from
+one 12 cycles later.
 
 Spectrum and SNDR of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -178,9 +178,9 @@ or a slower one takes it towards CI's 120.
 
 Commit 3f9faf5 changed the work of a run in two places. A stopped segment of a whole-circuit
 transient is now tried again at nudged reltol before the slow options (design notes, Stops traced to
-NaN from the OSDI models), so the slowest density run, ss_cold at +0.6 of full scale, took 24
-minutes against 37 and 53 minutes in the two runs before. The trim bench now reads each held supply
-and temperature 12 cycles later, once the common mode of integrator 1 has settled (design notes,
+NaN from the OSDI models), so the density run at ss_cold and +0.6 of full scale, the slowest
+before, took 24 minutes against 37 and 53 minutes in the two runs before; the slowest now took 28.
+The trim bench now reads each held supply and temperature 12 cycles later, once the common mode of integrator 1 has settled (design notes,
 Held offsets read before the common mode settled), with a 50 ns step limit that pays for most of
 it. Together they left the CPU time where it was; the offsets changed as the results table shows,
 and no other figure but one density run (ss_cold, -0.6 of full scale, 0.0098% against 0.0024% of
