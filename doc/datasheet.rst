@@ -196,7 +196,7 @@ and LVS).
 block                                               um2
 ==================================================  ===========
 sampler, one a side                                 264.69
-integrator 1 with OTA 1 and its capacitor array     44438
+integrator 1 with OTA 1 and its capacitor array     44709
 ==================================================  ===========
 
 .. image:: layout_sampler.png

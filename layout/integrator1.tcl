@@ -227,6 +227,8 @@ mos XM4a n 7.3 10 foldn VBN VSS
 gap 1.0
 mos XM5a n 7.3 10 foldp VBN VSS
 gap 1.0
+# The centre tie keeps all of the four folding-node sinks' N+Activ within the 20 um of LU.b from a substrate tie
+tap
 mos XM5b n 7.3 10 foldp VBN VSS
 gap 1.0
 mos XM4b n 7.3 10 foldn VBN VSS
