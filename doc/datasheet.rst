@@ -188,9 +188,9 @@ them.
 Area
 ----
 
-Only the core is drawn so far. The areas are those of the drawn cells in the same CI run
-(`signoff run` on signoff/sampler.toml and signoff/integrator1.toml, both with SIGNOFF PASS in DRC
-and LVS).
+Only the core is drawn so far. The areas are those that `signoff run` reports for the drawn cells of
+commit a2b9fc8: integrator 1's from its clean-clone CI run, the sampler's from signoff/sampler.toml
+run on its own, as that CI run stopped before it (both with SIGNOFF PASS in DRC and LVS).
 
 ==================================================  ===========
 block                                               um2

@@ -16,6 +16,8 @@ START = offset.START
 EDGE = 2e-9
 OPTIONS = offset.BENCH_OPTIONS
 MAX_STEP = offset.MAX_STEP
+# Reruns of integrator 1's two transients that stopped at different options lines (three rounds, as offset.alike)
+ALIKE_ROUNDS = 3
 CODE = 16
 
 # Bench phases as offsets from the rising clock edge: (rises, falls, active low). They follow the
@@ -415,6 +417,24 @@ def sampled_noise(header, netlist, temp=None):
 
 # MEASUREMENTS
 
+def transients_alike(run, tries, name, rounds=ALIKE_ROUNDS):
+    """Options lines that transients whose difference is taken went through, all one line.
+
+    `run(label, lines)` runs the transients with the options lines `lines` in turn and returns the
+    line that each went through with. The difference must not carry the solver's error between two
+    lines, so while they differ all run again from the latest line on; a stop in that rerun can move
+    them on again."""
+    used = run(name, tries)
+    for round_ in range(1, rounds + 1):
+        if len(set(used)) == 1:
+            return used
+        later = max(used, key=tries.index)
+        used = run(f"{name}_alike" + (str(round_) if round_ > 1 else ""), tries[tries.index(later):])
+    if len(set(used)) == 1:
+        return used
+    raise sim.SimulationError(f"{name}: the transients went through at different options in {rounds} reruns")
+
+
 def integrator1(header, netlist, folder, temp=None, vdd=None, minutes=10):
     """a1, reference and g of the extracted integrator 1 with both samplers, the trim DAC at code 16
     and the bias, from the step of x1 a cycle under patterns of u and the DAC bit, with x2 held at
@@ -462,14 +482,8 @@ def integrator1(header, netlist, folder, temp=None, vdd=None, minutes=10):
                        "save x1p x1n", f"tran 10n {stop:.6e} 0 {MAX_STEP}", f"wrdata {files[-1].name} v(x1p)-v(x1n)",
                        "destroy all"])
     tries = [OPTIONS, *offset.fallback(OPTIONS)]
-    used = offset.run_transients(text, blocks, files, [stop, stop], folder, "integrator1", minutes, tries)
-    if used[0] != used[1]:
-        # The difference must not carry the solver's error between two options lines
-        later = max(used, key=tries.index)
-        used = offset.run_transients(text, blocks, files, [stop, stop], folder, "integrator1_alike", minutes,
-                                     tries[tries.index(later):])
-        if used[0] != used[1]:
-            raise sim.SimulationError("integrator1: the two transients went through at different options")
+    transients_alike(lambda label, lines: offset.run_transients(text, blocks, files, [stop, stop], folder, label,
+                                                               minutes, lines), tries, "integrator1")
     held = []
     for path in files:
         time_, (x1,) = sim.read_columns(path, 1)

@@ -365,3 +365,48 @@ def test_mos_devices_of_ota1():
 def test_cell_without_mos_devices_fails(cell):
     with pytest.raises(ValueError):
         parameters._mos_devices(NETLIST, cell)
+
+
+# TRANSIENTS TAKEN ALIKE
+
+class FakeRuns:
+    """Each call returns the next of `results`, which names the line each transient went through
+    with; records the label and the options lines it was given."""
+
+    def __init__(self, *results):
+        self.results, self.calls = list(results), []
+
+    def __call__(self, label, lines):
+        self.calls.append((label, list(lines)))
+        return list(self.results.pop(0))
+
+
+TRIES = ["a", "b", "c", "d"]
+
+
+def test_alike_transients_run_once_when_both_go_through_at_one_line():
+    runs = FakeRuns(["a", "a"])
+    assert parameters.transients_alike(runs, TRIES, "i1") == ["a", "a"]
+    assert runs.calls == [("i1", TRIES)]
+
+
+@pytest.mark.parametrize("first", [["a", "c"], ["c", "a"]])
+def test_alike_transients_run_again_from_the_later_line(first):
+    runs = FakeRuns(first, ["c", "c"])
+    assert parameters.transients_alike(runs, TRIES, "i1") == ["c", "c"]
+    assert runs.calls[1] == ("i1_alike", ["c", "d"])
+
+
+@pytest.mark.parametrize("second", [["b", "c"], ["c", "b"]])
+def test_alike_transients_moved_on_again_by_a_stop_in_the_rerun(second):
+    runs = FakeRuns(["a", "b"], second, ["c", "c"])
+    assert parameters.transients_alike(runs, TRIES, "i1") == ["c", "c"]
+    assert [label for label, _ in runs.calls] == ["i1", "i1_alike", "i1_alike2"]
+    assert runs.calls[1][1] == ["b", "c", "d"] and runs.calls[2][1] == ["c", "d"]
+
+
+def test_alike_transients_that_never_meet_fail():
+    runs = FakeRuns(["a", "b"], ["b", "c"], ["c", "d"])
+    with pytest.raises(sim.SimulationError):
+        parameters.transients_alike(runs, TRIES, "i1", rounds=2)
+    assert len(runs.calls) == 3
