@@ -355,8 +355,9 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
        same work on a slower machine, 122 and 919, past CI's 120, and CI did not finish on
        ef0b60b. Commit 3f9faf5 made the retries after a stopped segment cheaper and read the held
        trim offsets later on a larger step: 94 and 710, the density run at ss_cold and +0.6 of
-       full scale 24 minutes in place of 37 to 53, the slowest now 28. Met in one run of seven, so
-       this stays open.
+       full scale 24 minutes in place of 37 to 53, the slowest now 28. That of a2b9fc8, on a
+       slower machine, took 144 and 1102 and failed on the model bench at ss_cold (README, Run
+       time). Met in one run of eight, so this stays open.
    * - W11
      - ngspice draws mismatch in netlist order, and the macro had the clock generator first, so a
        trim code read on a seed belonged to another sample of integrator 1 than the whole

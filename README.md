@@ -186,6 +186,16 @@ it. Together they left the CPU time where it was; the offsets changed as the res
 and no other figure but one density run (ss_cold, -0.6 of full scale, 0.0098% against 0.0024% of
 full scale) moved.
 
+The clean-clone CI run of commit a2b9fc8 (2026-12-27), set up as above on a slower machine, took
+144 minutes of wall time and 1102 of CPU, and ended on SIGNOFF PASS for integrator1 and SIGNOFF
+FAIL for kumsid, before the sampler configuration: in the model bench at ss_cold, integrator 1's
+two transients went through at different options lines after a second stop. Commit 908dfa6 runs
+them again until they meet; the model bench at ss_cold then gave 81.36 dB alone (`signoff sim`),
+and no whole CI run has been made since. In that run the density runs took 29 to 44 minutes and
+the trim runs 7 to 12. On the same machine, integrator 1's transient in the model bench at tt took
+101 s with the layout of a2b9fc8 and 107 s with that of a226689, so the longer run came from the
+machine. On such a machine CI passes 120 minutes.
+
 The CI run of commit ef0b60b did not finish within CI's 120 minutes, and that of commit e2f3c45
 failed the spec check of kumsid after 5975 s, most likely with its slowest density run past the 40
 minutes then allowed (design notes, Density run past its time-out); a density run may now take 75
