@@ -330,6 +330,12 @@ Stops traced to NaN from the OSDI models
    In the clean-clone CI run of commit 3f9faf5, eight runs at a time, the ss_cold density runs took
    24 to 28 minutes with 7 to 15 stops each, and those at tt and ff_hot 17 to 22 minutes with at
    most one.
+   The model bench reads integrator 1's parameters from the difference of two transients, which
+   must go through at one options line. After a stop both ran again once, from the later line; in
+   the clean-clone CI run of commit a2b9fc8 at ss_cold one stopped again in that rerun and the two
+   went through at reltol 9e-4 and 8e-4, so the bench gave no SNDR. Both now run again from the
+   latest line while they differ, up to three times (parameters.transients_alike): alone at
+   ss_cold (`signoff sim`) they met in the second rerun, at reltol 8e-4, and SNDR read 81.36 dB.
 
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale
@@ -625,6 +631,13 @@ Integrator 1 layout
    The kit's cap_cmim generator draws nothing under 2 um, so the 1.18 um g-path capacitors are a
    Metal5 plate with mimcc drawn by the script. findlabel returns a 5 nm box, so the script takes
    its lower-left corner.
+   The four folding-node sinks, 10.7 um of active each, lay in one run between substrate ties
+   49.7 um apart, so the middle of XM5a and XM5b was up to 24 um from a tie, against the 20 um of
+   LU.b from each part of N+Activ outside an n-well. The kit's KLayout deck, as signoff runs it,
+   asks only that each transistor's active touch the 20 um zone, and passed the cell. A tie at the
+   centre of the group, between XM5a and XM5b, keeps the row symmetric and every part within
+   20 um; a KLayout script outside the project that takes N+Activ outside the n-well less the
+   20 um zone round the ties finds nothing left in integrator 1 or the sampler.
 
 
 SFDR coherence check
