@@ -131,12 +131,13 @@ resistors and capacitors). Where a row covers several inputs or seeds, the worst
 The tables are of the layout of commit 3f9faf5. The layout of integrator 1 since a2b9fc8 has one
 more substrate tie, at the centre of the folding-node sinks, which changes its extracted netlist;
 the offset of each seed moved with it. The clean-clone CI run of a2b9fc8 met every row of the
-specification but SNDR, with the worst trimmed offset 0.433 mV (ff_hot, seed 10), the worst
-untrimmed one 2.09 mV, the worst density error 0.120% of full scale and the test-mode shift
-0.050 mV (ff_hot). The SNDR row failed there for want of a value at
-ss_cold, where the model bench stopped; it gave 80.95 dB at tt and 80.38 dB at ff_hot, and a run
-of that bench alone on commit 908dfa6 gave 81.36 dB at ss_cold (README, Run time). No record was
-written from that run, so the tables below keep the run of 3f9faf5.
+specification but SNDR, with the worst trimmed offset 0.433 mV (ff_hot, seed 10; block, model), the
+worst untrimmed one 2.09 mV (block, model), the worst density error 0.120% of full scale
+(extracted core) and the test-mode shift 0.050 mV (ff_hot; extracted block). The SNDR row failed
+there for want of a value at ss_cold, where the model bench stopped; it gave 80.95 dB at tt and
+80.38 dB at ff_hot (model), and a run of that bench alone on commit 908dfa6 gave 81.36 dB at
+ss_cold (model; README, Run time). No record was written from that run, so the tables below keep
+the run of 3f9faf5.
 
 .. include:: results/results_table.rst
 

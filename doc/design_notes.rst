@@ -335,7 +335,7 @@ Stops traced to NaN from the OSDI models
    the clean-clone CI run of commit a2b9fc8 at ss_cold one stopped again in that rerun and the two
    went through at reltol 9e-4 and 8e-4, so the bench gave no SNDR. Both now run again from the
    latest line while they differ, up to three times (parameters.transients_alike): alone at
-   ss_cold (`signoff sim`) they met in the second rerun, at reltol 8e-4, and SNDR read 81.36 dB.
+   ss_cold (`signoff sim`) they met in the second rerun, at reltol 8e-4, and SNDR read 81.36 dB (model).
 
 Decision lost at a segment restart
    In the clean-clone CI run of commit ad89856 the density run at ss_cold and -0.3 of full scale

@@ -190,7 +190,7 @@ The clean-clone CI run of commit a2b9fc8 (2026-12-27), set up as above on a slow
 144 minutes of wall time and 1102 of CPU, and ended on SIGNOFF PASS for integrator1 and SIGNOFF
 FAIL for kumsid, before the sampler configuration: in the model bench at ss_cold, integrator 1's
 two transients went through at different options lines after a second stop. Commit 908dfa6 runs
-them again until they meet; the model bench at ss_cold then gave 81.36 dB alone (`signoff sim`),
+them again until they meet; the model bench at ss_cold then gave 81.36 dB SNDR (model) alone (`signoff sim`),
 and no whole CI run has been made since. In that run the density runs took 29 to 44 minutes and
 the trim runs 7 to 12. On the same machine, integrator 1's transient in the model bench at tt took
 101 s with the layout of a2b9fc8 and 107 s with that of a226689, so the longer run came from the
