@@ -18,8 +18,18 @@ build/.setup: requirements.txt
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations take minutes and the modulator's takes the hour, so they run
+# beside it on two cores each; their output follows the modulator's, and any one that fails fails.
+SIDE_CONFIGS := $(filter-out signoff/kumsid.toml,$(CONFIGS))
 signoff: setup layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run signoff/kumsid.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: pytest signoff
 

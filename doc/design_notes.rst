@@ -394,6 +394,33 @@ Held offsets read before the common mode settled
    trimmed offset of 0.382 mV against 0.338 mV at 50 cycles. Over the 48 runs the trimmed offset
    read 0.077 to 0.510 mV (worst tt, seed 7), against 0.075 to 0.759 mV in the record of 5e721c8.
 
+
+Bench boost of the held transients (tried, not kept)
+   The held transients of the trim bench run 44 cycles each for the common mode of x1 to settle,
+   about two thirds of a trim run, so a cheaper start was tried on 2026-12-27: a 1 pF bench
+   capacitor across each 50 fF CMFB sampling capacitor of OTA 1, through an ideal switch that
+   opened in the middle of P1 twelve cycles after the clock started, and the readings taken from
+   cycle 14. The runs were scratch scripts around offset.readings on the extracted integrator 1,
+   with signoff's corner libraries switched to their mismatch sections and the seed set, against
+   unboosted transients of the same seeds read out to 50 cycles. At ss_cold, seed 1, 0 C and
+   1.08 V the boosted window at 14 cycles read 0.01 mV from the windows at 44 and 50. Over 20 held
+   transients of seeds 1 to 4 at ss_cold, though, the boosted window at 20 cycles sat -0.141 to
+   +0.010 mV from the unboosted mean of the windows at 44 and 50 cycles and still moved by up to
+   0.137 mV over its last six cycles, where the bench's window at 38 cycles sat -0.020 to
+   +0.035 mV from it. At 27 C and 1.32 V (seed 1) the boosted readings went from 1.367 mV at 14
+   cycles to 1.635 mV at 44 and 50, the unboosted value. Cause: the switches' charge sets a
+   common-mode error of the order of their charge over Cs in the steady state, and with 21 times
+   the capacitance the boosted loop settles to a steady state of its own; once the switches open,
+   the common mode moves to the circuit's steady state at the unboosted fifth of the error a cycle.
+   A negative capacitor of -0.15 pF across each 0.2 pF holding capacitor, which leaves that steady
+   state alone, made the common-mode loop run away during the supply ramp (x1 at -4.5 kV) in every
+   try. Neither is kept; the held transients are as before.
+
+   A 100 or 200 ns step limit on the held transients in place of 50 ns (tt, seed 1, 27 C and
+   1.32 V; ff_hot, seed 1, 85 C and 1.32 V; read to 38 cycles, three runs at a time) ran 8 to 17%
+   faster where no transient stopped and moved the readings by up to 0.014 mV; at ss_cold, seed 1,
+   the stops came and went with the step. Not kept either.
+
 Trim DAC
 --------
 

@@ -219,7 +219,8 @@ Two commands do all the set-up on a fresh machine. The first draws the layouts, 
 whole modulator on transistors, with the drawn core extracted, at typical for one DC input (VIN as a
 fraction of full scale) and prints its density and error. The second runs the tests: pytest on the
 measurement code, then `signoff run` on every configuration in `signoff/` (the models
-configuration of the modulator and the analog configurations of the two drawn blocks).
+configuration of the modulator and the analog configurations of the two drawn blocks). The two
+drawn blocks' runs go beside the modulator's on two cores each, and their output follows its own.
 
     make density VIN=0.3
     make test
