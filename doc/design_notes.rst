@@ -414,7 +414,12 @@ Bench boost of the held transients (tried, not kept)
    the common mode moves to the circuit's steady state at the unboosted fifth of the error a cycle.
    A negative capacitor of -0.15 pF across each 0.2 pF holding capacitor, which leaves that steady
    state alone, made the common-mode loop run away during the supply ramp (x1 at -4.5 kV) in every
-   try. Neither is kept; the held transients are as before.
+   try. A bench copy of the whole sampling network, its switches at m = 20 and 20 sampling
+   capacitors a side, so that the switch charge scales with the capacitance, cut off from the
+   circuit in the middle of P1 and its gates held off 10 ns later, still left the window at 20
+   cycles 0.076 to 0.086 mV low in three held transients at ss_cold (seed 1 at 0 C and 1.2 V,
+   seed 2 at 27 C and 1.32 V, seed 3 at 0 C and 1.2 V), recovering by 32 to 44 cycles. None of
+   the three is kept; the held transients are as before.
 
    A 100 or 200 ns step limit on the held transients in place of 50 ns (tt, seed 1, 27 C and
    1.32 V; ff_hot, seed 1, 85 C and 1.32 V; read to 38 cycles, three runs at a time) ran 8 to 17%
