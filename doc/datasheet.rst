@@ -128,16 +128,7 @@ Mismatch is simulated only in the offset and trim rows (16 fixed seeds). The cor
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow resistors and capacitors) and ff_hot (1.32 V, 85 C, fast
 resistors and capacitors). Where a row covers several inputs or seeds, the worst is given.
 
-The tables are of the layout of commit 3f9faf5. The layout of integrator 1 since a2b9fc8 has one
-more substrate tie, at the centre of the folding-node sinks, which changes its extracted netlist;
-the offset of each seed moved with it. The clean-clone CI run of a2b9fc8 met every row of the
-specification but SNDR, with the worst trimmed offset 0.433 mV (ff_hot, seed 10; block, model), the
-worst untrimmed one 2.09 mV (block, model), the worst density error 0.120% of full scale
-(extracted core) and the test-mode shift 0.050 mV (ff_hot; extracted block). The SNDR row failed
-there for want of a value at ss_cold, where the model bench stopped; it gave 80.95 dB at tt and
-80.38 dB at ff_hot (model), and a run of that bench alone on commit 908dfa6 gave 81.36 dB at
-ss_cold (model; README, Run time). No record was written from that run, so the tables below keep
-the run of 3f9faf5.
+The tables come from the clean-clone CI run of commit 5515b1c (2026-12-27).
 
 .. include:: results/results_table.rst
 
@@ -199,9 +190,8 @@ them.
 Area
 ----
 
-Only the core is drawn so far. The areas are those that `signoff run` reports for the drawn cells of
-commit a2b9fc8: integrator 1's from its clean-clone CI run, the sampler's from signoff/sampler.toml
-run on its own, as that CI run stopped before it (both with SIGNOFF PASS in DRC and LVS).
+Only the core is drawn so far. The areas are those that `signoff run` reports for the drawn cells in
+the clean-clone CI run of commit 5515b1c (both with SIGNOFF PASS in DRC and LVS).
 
 ==================================================  ===========
 block                                               um2

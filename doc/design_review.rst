@@ -357,7 +357,8 @@ with a comparator-offset reading over four seeds and the CMFB sense switches at 
        trim offsets later on a larger step: 94 and 710, the density run at ss_cold and +0.6 of
        full scale 24 minutes in place of 37 to 53, the slowest now 28. That of a2b9fc8, on a
        slower machine, took 144 and 1102 and failed on the model bench at ss_cold (README, Run
-       time). Met in one run of eight, so this stays open.
+       time). That of 5515b1c, with the drawn blocks' configurations run beside the modulator's,
+       took 91 and 702. Met in one run of nine, so this stays open.
    * - W11
      - ngspice draws mismatch in netlist order, and the macro had the clock generator first, so a
        trim code read on a seed belonged to another sample of integrator 1 than the whole

@@ -92,16 +92,16 @@ from the record of a clean-clone CI run by `make tables`.
 
 <!-- results table: made by tools/results_tables.py -->
 
-Figures from the clean-clone CI run of commit 3f9faf5 (2026-12-26), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
+Figures from the clean-clone CI run of commit 5515b1c (2026-12-27), signoff run signoff/kumsid.toml, kept in doc/results/ci_figures.csv.
 
 | figure | from | required | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| SNDR in 1 kHz, worst of 10 tones at -3 dBFS (dB) | model | >= 78 | 80.54 | 81.71 | 80.22 |
-| NTF zeros (Hz) | model |  | 762 | 733 | 772 |
+| SNDR in 1 kHz, worst of 10 tones at -3 dBFS (dB) | model | >= 78 | 80.95 | 81.36 | 80.38 |
+| NTF zeros (Hz) | model |  | 763 | 731 | 773 |
 | noise at the input, kT/C and OTA 1 thermal (mV rms a cycle) | model, estimate |  | 0.205 | 0.186 | 0.238 |
-| density error, worst of 5 DC inputs (% of full scale) | extracted core | <= 1 | 0.107 | 0.120 | 0.132 |
+| density error, worst of 5 DC inputs (% of full scale) | extracted core | <= 1 | 0.107 | 0.120 | 0.120 |
 | decisions lost, density runs | extracted core | 0 | 0 | 0 | 0 |
-| model against transistors, density (% of full scale) | model, core | <= 1 | 0.037 | 0.024 | 0.049 |
+| model against transistors, density (% of full scale) | model, core | <= 1 | 0.024 | 0.037 | 0.049 |
 | start-up after the supply ramp (clock cycles) | extracted core | <= 32 | 16 | 18 | 18 |
 | sampler SFDR, one sampler alone on 1 pF, 0.3 V peak, DAC devices off (dB) | extracted block | >= 80 | 101.7 | 85.6 | 110.6 |
 | largest voltage across a sampler device (V) | extracted block | <= 1.6 | 1.460 | 1.490 | 1.424 |
@@ -115,14 +115,14 @@ Figures from the clean-clone CI run of commit 3f9faf5 (2026-12-26), signoff run 
 | comparator resolve time for 10 uV (ns) | schematic | <= 20 | 1.57 | 3.01 | 1.09 |
 | comparator gap, P1A falling to P2 rising (ns) | schematic | >= 30 | 52.8 | 74.3 | 43.2 |
 | clock non-overlap (ns) | schematic | >= 1 | 2.41 | 3.49 | 1.63 |
-| untrimmed offset, worst of 16 seeds (mV) | extracted block | <= 12 | 1.441 | 1.431 | 1.476 |
-| trimmed offset, worst of 16 seeds (mV) | block, model | <= 1 | 0.510 | 0.475 | 0.389 |
-| trim step, largest of 31, worst seed (mV) | extracted block | <= 0.8 | 0.7912 | 0.7901 | 0.7922 |
-| trim step, smallest of 31, worst seed (mV) | extracted block | > 0 | 0.7737 | 0.7743 | 0.7785 |
-| trim span from the middle code, smaller end (mV) | extracted block | >= 12 | 12.128 | 12.100 | 12.150 |
-| offset shift in test mode (mV) | extracted block | <= 0.1 | 0.008 | 0.038 | 0.037 |
-| input leak in test mode (mV) | extracted block | <= 0.1 | 0.000 | 0.000 | 0.000 |
-| power at 1.2 V and 27 C (uW) | extracted core | <= 18 | 7.93 |  |  |
+| untrimmed offset, worst of 16 seeds (mV) | extracted block | <= 12 | 2.052 | 1.998 | 2.089 |
+| trimmed offset, worst of 16 seeds (mV) | block, model | <= 1 | 0.408 | 0.412 | 0.432 |
+| trim step, largest of 31, worst seed (mV) | extracted block | <= 0.8 | 0.7918 | 0.7912 | 0.7926 |
+| trim step, smallest of 31, worst seed (mV) | extracted block | > 0 | 0.7784 | 0.7722 | 0.7784 |
+| trim span from the middle code, smaller end (mV) | extracted block | >= 12 | 12.123 | 12.092 | 12.145 |
+| offset shift in test mode (mV) | extracted block | <= 0.1 | 0.004 | 0.030 | 0.050 |
+| input leak in test mode (mV) | extracted block | <= 0.1 | 0.009 | 0.000 | 0.000 |
+| power at 1.2 V and 27 C (uW) | extracted core | <= 18 | 7.92 |  |  |
 
 Inside the macro one side's held sample falls below 80 dB at ss_cold, from a second harmonic common to both sides, which the differential charge that integrator 1 takes does not carry.
 
@@ -130,22 +130,22 @@ Untrimmed and trimmed offsets (mV, the worst of seven conditions) and the trim c
 
 | seed | untrimmed tt | untrimmed ss_cold | untrimmed ff_hot | trimmed tt | trimmed ss_cold | trimmed ff_hot | code tt | code ss_cold | code ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.247 | 1.198 | 1.300 | 0.093 | 0.077 | 0.142 | 17 | 17 | 17 |
-| 2 | 0.697 | 0.678 | 0.736 | 0.330 | 0.318 | 0.349 | 16 | 16 | 16 |
-| 3 | 0.239 | 0.252 | 0.238 | 0.195 | 0.176 | 0.214 | 15 | 15 | 15 |
-| 4 | 1.066 | 1.036 | 1.102 | 0.169 | 0.160 | 0.144 | 17 | 17 | 17 |
-| 5 | 0.195 | 0.208 | 0.184 | 0.363 | 0.319 | 0.389 | 15 | 15 | 15 |
-| 6 | 1.441 | 1.431 | 1.476 | 0.237 | 0.228 | 0.256 | 17 | 17 | 17 |
-| 7 | 0.117 | 0.088 | 0.141 | 0.510 | 0.445 | 0.348 | 15 | 15 | 16 |
-| 8 | 1.196 | 1.193 | 1.217 | 0.114 | 0.127 | 0.091 | 14 | 14 | 14 |
-| 9 | 0.317 | 0.284 | 0.332 | 0.215 | 0.215 | 0.187 | 16 | 16 | 16 |
-| 10 | 0.518 | 0.535 | 0.526 | 0.121 | 0.149 | 0.111 | 15 | 15 | 15 |
-| 11 | 0.753 | 0.739 | 0.764 | 0.338 | 0.313 | 0.334 | 16 | 16 | 16 |
-| 12 | 0.734 | 0.782 | 0.745 | 0.341 | 0.382 | 0.337 | 15 | 15 | 15 |
-| 13 | 0.717 | 0.705 | 0.726 | 0.349 | 0.330 | 0.332 | 15 | 15 | 15 |
-| 14 | 0.980 | 0.956 | 1.003 | 0.477 | 0.475 | 0.369 | 16 | 16 | 17 |
-| 15 | 1.129 | 1.150 | 1.128 | 0.153 | 0.120 | 0.180 | 14 | 14 | 14 |
-| 16 | 0.474 | 0.475 | 0.484 | 0.096 | 0.081 | 0.110 | 15 | 15 | 15 |
+| 1 | 1.329 | 1.309 | 1.354 | 0.167 | 0.136 | 0.177 | 14 | 14 | 14 |
+| 2 | 1.064 | 1.044 | 1.084 | 0.180 | 0.199 | 0.180 | 17 | 17 | 17 |
+| 3 | 1.584 | 1.568 | 1.614 | 0.376 | 0.362 | 0.405 | 17 | 17 | 17 |
+| 4 | 0.948 | 0.968 | 0.947 | 0.326 | 0.327 | 0.336 | 14 | 14 | 14 |
+| 5 | 0.293 | 0.280 | 0.300 | 0.169 | 0.174 | 0.158 | 16 | 16 | 16 |
+| 6 | 2.052 | 1.998 | 2.089 | 0.068 | 0.071 | 0.086 | 18 | 18 | 18 |
+| 7 | 0.445 | 0.417 | 0.488 | 0.087 | 0.054 | 0.150 | 16 | 16 | 16 |
+| 8 | 0.853 | 0.848 | 0.855 | 0.408 | 0.412 | 0.420 | 14 | 14 | 14 |
+| 9 | 1.263 | 1.304 | 1.263 | 0.136 | 0.174 | 0.119 | 14 | 14 | 14 |
+| 10 | 0.958 | 0.996 | 0.949 | 0.385 | 0.355 | 0.432 | 14 | 14 | 14 |
+| 11 | 0.166 | 0.202 | 0.146 | 0.275 | 0.226 | 0.311 | 15 | 15 | 15 |
+| 12 | 0.669 | 0.655 | 0.687 | 0.276 | 0.254 | 0.277 | 15 | 15 | 15 |
+| 13 | 1.340 | 1.316 | 1.377 | 0.175 | 0.179 | 0.220 | 17 | 17 | 17 |
+| 14 | 0.602 | 0.629 | 0.610 | 0.355 | 0.380 | 0.352 | 15 | 15 | 15 |
+| 15 | 0.590 | 0.577 | 0.585 | 0.222 | 0.227 | 0.199 | 15 | 15 | 15 |
+| 16 | 0.388 | 0.421 | 0.368 | 0.202 | 0.159 | 0.238 | 15 | 15 | 15 |
 <!-- end of results table -->
 
 The comparator offset of each seed, read in a deck of its own, reaches the modulator input through
@@ -168,50 +168,43 @@ Three longer runs outside CI show on transistors what the rows cannot:
 
 ## Run time
 
-The clean-clone CI run of commit 3f9faf5 (2026-12-26), with ../shared beside the clone so that
-signoff compared the locked limits, an empty HOME and nothing else running on the machine, took 94
-minutes of wall time and 710 minutes of CPU (user and system, by /usr/bin/time) on 8 cores, and
-ended on SIGNOFF PASS for integrator1, kumsid and sampler. The 15 density runs took 17 to 28 minutes
-each (321 minutes in all), the 48 trim runs 6 to 10 minutes (343 in all), and everything else about
-45 minutes. That is 4 minutes over the 90 minutes that CI is kept to, and a machine with fewer cores
-or a slower one takes it towards CI's 120.
+The clean-clone CI run of commit 5515b1c (2026-12-27), with ../shared beside the clone so that
+signoff compared the locked limits, an empty HOME and nothing else running on the machine, took 91
+minutes of wall time and 702 minutes of CPU (user and system, by .ci/run's own counters and by
+/usr/bin/time) on 8 cores, and ended on SIGNOFF PASS for kumsid, integrator1 and sampler. The 15
+density runs took 15.4 to 23.6 minutes each (296 minutes in all), the 48 trim runs 5.7 to 10.6
+minutes (365 in all), and everything else about 41 minutes. The two drawn blocks' configurations
+ran beside the modulator's and were done after 3 minutes. That is 1 minute over the 90 minutes that
+CI is kept to.
 
-Commit 3f9faf5 changed the work of a run in two places. A stopped segment of a whole-circuit
-transient is now tried again at nudged reltol before the slow options (design notes, Stops traced to
-NaN from the OSDI models), so the density run at ss_cold and +0.6 of full scale, the slowest
-before, took 24 minutes against 37 and 53 minutes in the two runs before; the slowest now took 28.
-The trim bench now reads each held supply and temperature 12 cycles later, once the common mode of integrator 1 has settled (design notes,
-Held offsets read before the common mode settled), with a 50 ns step limit that pays for most of
-it. Together they left the CPU time where it was; the offsets changed as the results table shows,
-and no other figure but one density run (ss_cold, -0.6 of full scale, 0.0098% against 0.0024% of
-full scale) moved.
-
-The clean-clone CI run of commit a2b9fc8 (2026-12-27), set up as above on a slower machine, took
-144 minutes of wall time and 1102 of CPU, and ended on SIGNOFF PASS for integrator1 and SIGNOFF
-FAIL for kumsid, before the sampler configuration: in the model bench at ss_cold, integrator 1's
-two transients went through at different options lines after a second stop. Commit 908dfa6 runs
-them again until they meet; the model bench at ss_cold then gave 81.36 dB SNDR (model) alone (`signoff sim`),
-and no whole CI run has been made since. In that run the density runs took 29 to 44 minutes and
-the trim runs 7 to 12. On the same machine, integrator 1's transient in the model bench at tt took
-101 s with the layout of a2b9fc8 and 107 s with that of a226689, so the longer run came from the
-machine. On such a machine CI passes 120 minutes.
+The same work runs slower on some machines. The clean-clone run of commit a2b9fc8 (2026-12-27)
+took 144 minutes of wall time and 1102 of CPU on such a machine, the density runs 29 to 44 minutes
+and the trim runs 7 to 12, and CI did not finish commit a6b5707 within its 120 minutes. On such a
+machine CI passes 120 minutes. That run also ended on SIGNOFF FAIL for kumsid: the model bench at
+ss_cold gave no SNDR, as integrator 1's two transients went through at different options lines
+after a second stop, which parameters.transients_alike now mends (design notes, Stops traced to NaN
+from the OSDI models).
 
 The CI run of commit ef0b60b did not finish within CI's 120 minutes, and that of commit e2f3c45
 failed the spec check of kumsid after 5975 s, most likely with its slowest density run past the 40
 minutes then allowed (design notes, Density run past its time-out); a density run may now take 75
-minutes. Clean-clone runs of the same work before 3f9faf5, each ending on SIGNOFF PASS for the three
-configurations:
+minutes. Earlier clean-clone runs, each ending on SIGNOFF PASS for the three configurations:
 
 - 5e721c8 (2026-12-25): 92 minutes of wall time and 703 of CPU;
 - aeb91d5 (2026-12-25): 87 minutes and 665;
 - e2f3c45 (2026-12-26): 95 minutes and 714, the slowest density run 37 minutes;
 - 2e06ec5 (2026-12-26): 122 minutes and 919, the same work on a slower machine, the slowest density
-  run 53 minutes.
+  run 53 minutes;
+- 3f9faf5 (2026-12-26): 94 minutes and 710, after a stopped segment was first tried again at
+  nudged reltol and the held trim offsets were read 12 cycles later on a 50 ns step.
 
 The circuit has 294 MOS devices against the 200 planned, and the tries that brought the density run
 to its present time, and those that lost decisions and were reverted, are in doc/design_notes.rst
 (Run time of the density run). The 48 trim runs of the 16 mismatch seeds and the 15 density runs
-that the locked rows need take nine tenths of the CPU time.
+that the locked rows need take nine tenths of the CPU time. Two thirds of a trim run are the six
+held transients, which wait for the common mode of integrator 1 to settle; the bench starts tried
+to shorten that wait moved the readings and were not kept (design notes, Bench boost of the held
+transients).
 
 ## Set-up and use
 
